@@ -1,0 +1,44 @@
+# Recording and stimulation channel: build, main simulation and checks
+
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl setup sim check unit signoff clean
+
+all: rtl
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+rtl: $(BUILD)/rtl/seq.vvp
+
+$(BUILD)/rtl/seq.vvp: rtl/seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# seq testbench at typical, and its plot
+sim: setup rtl
+	signoff sim signoff/channel.toml seq --corner tt --samples 0
+	$(PYTHON) doc/plot_seq.py $(BUILD)/signoff/channel.sim.seq/spec/seq/tt/wave.txt doc/plots/seq_tt.png
+
+unit: setup
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff: setup rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: unit signoff
+
+clean:
+	rm -rf $(BUILD)

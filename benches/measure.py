@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""Figures of the transient testbenches, from the files that their decks write in the run folder."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+BAND_INPUT_V = 100e-6
+TONE_V = 100e-6
+TONE_HZ = 1e3
+NOMINAL_GAIN_DB = 34.0
+PULSE_V = 0.5
+PULSE_TOLERANCE_V = 0.05
+MISSED_PULSE_DB = 99.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_values(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    return values
+
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if len(fields) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no samples")
+    data = np.array(rows)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def column(wave, name):
+    for key in wave:
+        if key.lower() == name.lower():
+            return wave[key]
+    raise MeasureError(f"no column {name!r} among {sorted(wave)}")
+
+
+def edges(time, logic, rising, threshold):
+    """Times at which a logic waveform crosses its threshold in the given direction."""
+    above = logic > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for i in index:
+        fraction = (threshold - logic[i]) / (logic[i + 1] - logic[i])
+        times.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return times
+
+
+def last_exit(time, signal, center, band, start, stop):
+    """Time after start of the last sample outside center +/- band, up to stop.
+
+    An output still outside the band at stop has not settled, which is an error rather than a figure."""
+    if band <= 0:
+        raise MeasureError(f"band {band} is not positive")
+    if stop > time[-1] or start < time[0] or stop <= start:
+        raise MeasureError(f"watch {start}..{stop} s is not inside the run {time[0]}..{time[-1]} s")
+    inside = (time >= start) & (time <= stop)
+    window_time = time[inside]
+    outside = np.abs(signal[inside] - center) > band
+    if outside[-1]:
+        raise MeasureError(f"still {signal[inside][-1] - center:+.4g} V from the settled value at {stop} s")
+    if not outside.any():
+        return 0.0
+    return float(window_time[np.nonzero(outside)[0][-1]] - start)
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Amplitude of a tone, fitted with an offset and a linear drift over the window."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 20:
+        raise MeasureError(f"too few samples in {start}..{stop} s")
+    t = time[inside] - start
+    phase = 2 * math.pi * frequency * t
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(t), t])
+    coefficients, *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def band_of(wave, values):
+    """100 uV at the input, times the gain of the calibration tone that the deck plays in RECORD."""
+    time = column(wave, "time")
+    amplitude = tone_amplitude(time, column(wave, "v(vout)"), TONE_HZ, values["gain_start"], values["gain_stop"])
+    gain = amplitude / TONE_V
+    if not gain > 1:
+        raise MeasureError(f"gain {gain} of the calibration tone is implausible")
+    return BAND_INPUT_V * gain
+
+
+def check_record_point(values):
+    """The transient's initial operating point, which gives the settled value, must be taken in RECORD."""
+    vddd = values["vddd"]
+    wanted = {"en_bias": vddd, "en_amp": vddd, "hold": 0.0, "fast": 0.0, "dis": 0.0, "stim_en": 0.0}
+    for name, level in wanted.items():
+        if abs(values[f"op_{name}"] - level) > 0.05 * vddd:
+            raise MeasureError(f"operating point not in RECORD: {name} at {values[f'op_{name}']} V")
+
+
+def wake(wave, values):
+    check_record_point(values)
+    time = column(wave, "time")
+    requests = edges(time, column(wave, "v(wake)"), True, values["vddd"] / 2)
+    if len(requests) != 2:
+        raise MeasureError(f"expected two wake requests, found {len(requests)}")
+    watch = values["watch"]
+    vout = column(wave, "v(vout)")
+    band = band_of(wave, values)
+    times = [last_exit(time, vout, values["vout_settled"], band, t, t + watch) for t in requests]
+    return {"wake_ms": 1e3 * max(times)}
+
+
+def recovery(wave, values):
+    check_record_point(values)
+    time = column(wave, "time")
+    ends = edges(time, column(wave, "v(stim_en)"), False, values["vddd"] / 2)
+    if len(ends) != 1:
+        raise MeasureError(f"expected one pulse, found {len(ends)}")
+    watch = values["watch"]
+    vout = column(wave, "v(vout)")
+    delay = last_exit(time, vout, values["vout_settled"], band_of(wave, values), ends[0], ends[0] + watch)
+    return {"recovery_ms": 1e3 * delay}
+
+
+def pulse_levels(wave, values, average=20e-6):
+    """Electrode voltage against the bath over the last part of each stimulation phase."""
+    time = column(wave, "time")
+    threshold = values["vddd"] / 2
+    starts = edges(time, column(wave, "v(stim_en)"), True, threshold)
+    ends = edges(time, column(wave, "v(stim_en)"), False, threshold)
+    changes = edges(time, column(wave, "v(stim_ph)"), False, threshold)
+    if len(starts) != 1 or len(ends) != 1:
+        raise MeasureError(f"expected one pulse, found {len(starts)} starts and {len(ends)} ends")
+    middle = [t for t in changes if starts[0] < t < ends[0]]
+    if len(middle) != 1:
+        raise MeasureError(f"expected one phase change inside the pulse, found {len(middle)}")
+    electrode = column(wave, "v(elec)") - column(wave, "v(bath)")
+    levels = []
+    for stop in (middle[0], ends[0]):
+        inside = (time >= stop - average) & (time < stop)
+        if not inside.any():
+            raise MeasureError(f"no samples before {stop} s")
+        levels.append(float(electrode[inside].mean()))
+    return levels
+
+
+def seq(wave, values):
+    """Tone gain error in a window after the wake request and one after the pulse, each as late as the
+    specification allows the channel to be recording again."""
+    time = column(wave, "time")
+    vout = column(wave, "v(vout)")
+    threshold = values["vddd"] / 2
+    requests = edges(time, column(wave, "v(wake)"), True, threshold)
+    ends = edges(time, column(wave, "v(stim_en)"), False, threshold)
+    if len(requests) != 1 or len(ends) != 1:
+        raise MeasureError(f"expected one wake request and one pulse, found {len(requests)} and {len(ends)}")
+    positive, negative = pulse_levels(wave, values)
+    window = values["window"]
+    errors = []
+    for start in (requests[0] + values["wake_delay"], ends[0] + values["recovery_delay"]):
+        if start + window > time[-1]:
+            raise MeasureError(f"window {start}..{start + window} s runs past the end of the run")
+        amplitude = tone_amplitude(time, vout, TONE_HZ, start, start + window)
+        if amplitude <= 0:
+            raise MeasureError(f"no tone in the window from {start} s")
+        errors.append(abs(20 * math.log10(amplitude / TONE_V) - NOMINAL_GAIN_DB))
+    missed = abs(positive - PULSE_V) > PULSE_TOLERANCE_V or abs(negative + PULSE_V) > PULSE_TOLERANCE_V
+    return {
+        "tone_err_db": MISSED_PULSE_DB if missed else max(errors),
+        "pulse_pos_v": positive,
+        "pulse_neg_v": negative,
+    }
+
+
+def settle_time(time, signal, start, tolerance):
+    """Time after start of the last sample further than tolerance (relative) from the final value."""
+    final = signal[-1]
+    if final == 0:
+        raise MeasureError("final value is zero, so no relative band")
+    after = time >= start
+    outside = np.abs(signal[after] - final) > tolerance * abs(final)
+    if not outside.any():
+        return 0.0
+    return float(time[after][np.nonzero(outside)[0][-1]] - start)
+
+
+def startup(wave, values):
+    """Bias start-up: the slowest of the watched branches, from the en_bias edge."""
+    time = column(wave, "time")
+    enables = edges(time, column(wave, "v(en_bias)"), True, values["vddd"] / 2)
+    if len(enables) != 1:
+        raise MeasureError(f"expected one en_bias edge, found {len(enables)}")
+    branches = [name for name in wave if name.lower().startswith("ib_")]
+    if not branches:
+        raise MeasureError("no branch currents in the wave file")
+    return {"bias_settle_us": 1e6 * max(settle_time(time, wave[name], enables[0], 0.05) for name in branches)}
+
+
+def stim(wave, values):
+    """Largest current at the electrode pin over every load that the deck applied."""
+    peaks = [abs(value) for name, value in values.items() if name.startswith("ielec_")]
+    if not peaks:
+        raise MeasureError("no electrode currents")
+    return {"ipeak_ua": 1e6 * max(peaks)}
+
+
+BENCHES = {"wake": wake, "recovery": recovery, "seq": seq, "startup": startup, "stim": stim}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        wave = read_wave(os.path.join(folder, "wave.txt")) if argv[1] != "stim" else {}
+        values = read_values(os.path.join(folder, "values.txt"))
+        figures = BENCHES[argv[1]](wave, values)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

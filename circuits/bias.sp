@@ -1,0 +1,28 @@
+* bias: cascoded NMOS mirrors from IREF, released while en_bias is low
+.subckt bias iref vdd vss en en_n ib_fc ib_fb ib_dis ib_stim
+
+* reference stack
+XMSW iref en ref_c vss sg13_hv_nmos w=4u l=0.45u       ; pin switch, millivolts at 1 uA
+XMCI ref_c ref_c ref_m vss sg13_hv_nmos w=4u l=10u     ; cascode diode
+XMI ref_m ref_m vss vss sg13_hv_nmos w=4u l=10u        ; unit, 40 um2 and Vov near 0.2 V for about 1% matching
+
+* outputs, 1 uA each
+XMCA ib_fc ref_c fc_m vss sg13_hv_nmos w=4u l=10u
+XMA fc_m ref_m vss vss sg13_hv_nmos w=4u l=10u
+XMCB ib_dis ref_c dis_m vss sg13_hv_nmos w=4u l=10u
+XMB dis_m ref_m vss vss sg13_hv_nmos w=4u l=10u
+XMCC ib_stim ref_c stim_m vss sg13_hv_nmos w=4u l=10u
+XMC stim_m ref_m vss vss sg13_hv_nmos w=4u l=10u
+
+* 100 nA for the feedback OTA: a tenth of the unit's W/L, made long rather than narrow to keep the ratio
+XMCD ib_fb ref_c fb_m vss sg13_hv_nmos w=1u l=25u
+XMD fb_m ref_m vss vss sg13_hv_nmos w=1u l=25u
+
+* release: gates to vss so that no output conducts
+XMOFFC ref_c en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XMOFFM ref_m en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* wire loads
+XCc ref_c vss cparasitic c=5f
+XCm ref_m vss cparasitic c=5f
+.ends bias

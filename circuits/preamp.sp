@@ -1,0 +1,18 @@
+* preamp: recording preamplifier core, ota_fc with ota_fb and the capacitor array
+
+.include ota_fc.sp
+.include ota_fb.sp
+.include cap_array.sp
+
+.subckt preamp elec vout vref vdd vss ib_fc ib_fb en_amp en_amp_n en_fb en_fb_n hold hold_n fast fast_n
+
+Xfc vref vx vout vdd vss ib_fc en_amp en_amp_n ota_fc
+Xfb vout vref vx vdd vss ib_fb en_fb en_fb_n hold hold_n fast fast_n ota_fb
+Xcap elec vx vout vss cap_array
+
+* wire loads
+XCw_vx vx vss cparasitic c=10f
+XCw_vout vout vss cparasitic c=10f
+XCw_elec elec vss cparasitic c=10f
+
+.ends preamp

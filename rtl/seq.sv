@@ -1,0 +1,168 @@
+// Wake and stimulation sequencer of the recording channel.
+// A wake request powers the channel up through BIAS, RESTORE and SETTLE into RECORD, and a rising edge of
+// stim_req in RECORD runs a biphasic pulse followed by DISCHARGE and SETTLE. Every control edge that could
+// disturb the charge held on the preamplifier's input is broken before the next one is made, one cycle apart.
+// Once a sequence has started it always runs to the end of SETTLE, and only then goes to RECORD or OFF, so a
+// request in the wrong mode never leaves the electrode half discharged.
+`timescale 1ns / 1ps
+
+module seq #(
+    parameter int unsigned BIAS_CYCLES      = 5,   // 50 us at 100 kHz
+    parameter int unsigned RESTORE_CYCLES   = 30,  // 300 us
+    parameter int unsigned SETTLE_CYCLES    = 20,  // 200 us
+    parameter int unsigned STIM_CYCLES      = 25,  // 250 us each phase
+    parameter int unsigned DISCHARGE_CYCLES = 50   // 500 us
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake,
+    input  logic stim_req,
+    output logic en_bias,
+    output logic en_amp,
+    output logic hold,
+    output logic fast,
+    output logic dis,
+    output logic stim_en,
+    output logic stim_ph,
+    output logic ready
+);
+
+  typedef enum logic [3:0] {
+    OFF,
+    BIAS,
+    RESTORE,
+    RESTORE_END,   // dis falls before hold is released
+    SETTLE,
+    RECORD,
+    STIM_START,    // hold rises before en_amp falls
+    STIM_POS,
+    STIM_NEG,
+    STIM_END,      // stim_en falls before en_amp and dis rise
+    DISCHARGE,
+    DISCHARGE_END, // dis falls before hold is released
+    OFF_START      // hold rises before en_amp falls
+  } mode_t;
+
+  mode_t mode, mode_next;
+  logic [5:0] count, count_next;
+
+  // Input synchronisers
+  logic [1:0] wake_sync, stim_sync;
+  logic stim_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wake_sync <= '0;
+      stim_sync <= '0;
+      stim_last <= 1'b0;
+    end else begin
+      wake_sync <= {wake_sync[0], wake};
+      stim_sync <= {stim_sync[0], stim_req};
+      stim_last <= stim_sync[1];
+    end
+  end
+
+  logic wake_level, stim_edge;
+  assign wake_level = wake_sync[1];
+  assign stim_edge  = stim_sync[1] & ~stim_last;
+
+  // Next mode
+  function automatic logic [5:0] cycles(input int unsigned n);
+    return 6'(n - 1);
+  endfunction
+
+  always_comb begin
+    mode_next  = mode;
+    count_next = (count == 0) ? 6'd0 : count - 6'd1;
+
+    case (mode)
+      OFF:
+        if (wake_level) begin
+          mode_next  = BIAS;
+          count_next = cycles(BIAS_CYCLES);
+        end
+      BIAS:
+        if (count == 0) begin
+          mode_next  = RESTORE;
+          count_next = cycles(RESTORE_CYCLES);
+        end
+      RESTORE:
+        if (count == 0) mode_next = RESTORE_END;
+      RESTORE_END: begin
+        mode_next  = SETTLE;
+        count_next = cycles(SETTLE_CYCLES);
+      end
+      SETTLE:
+        if (count == 0) begin
+          if (wake_level) mode_next = RECORD;
+          else mode_next = OFF_START;
+        end
+      RECORD:
+        if (!wake_level) mode_next = OFF_START;
+        else if (stim_edge) mode_next = STIM_START;
+      STIM_START: begin
+        mode_next  = STIM_POS;
+        count_next = cycles(STIM_CYCLES);
+      end
+      STIM_POS:
+        if (count == 0) begin
+          mode_next  = STIM_NEG;
+          count_next = cycles(STIM_CYCLES);
+        end
+      STIM_NEG:
+        if (count == 0) mode_next = STIM_END;
+      STIM_END: begin
+        mode_next  = DISCHARGE;
+        count_next = cycles(DISCHARGE_CYCLES);
+      end
+      DISCHARGE:
+        if (count == 0) mode_next = DISCHARGE_END;
+      DISCHARGE_END: begin
+        mode_next  = SETTLE;
+        count_next = cycles(SETTLE_CYCLES);
+      end
+      OFF_START:
+        mode_next = OFF;
+      default:
+        mode_next = OFF_START;
+    endcase
+  end
+
+  // Controls of each mode
+  typedef struct packed {
+    logic en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready;
+  } controls_t;
+
+  function automatic controls_t controls_of(input mode_t m);
+    case (m)
+      OFF:           return '{0, 0, 1, 0, 0, 0, 0, 0};
+      BIAS:          return '{1, 0, 1, 1, 0, 0, 0, 0};
+      RESTORE:       return '{1, 1, 1, 1, 1, 0, 0, 0};
+      RESTORE_END:   return '{1, 1, 1, 1, 0, 0, 0, 0};
+      SETTLE:        return '{1, 1, 0, 1, 0, 0, 0, 0};
+      RECORD:        return '{1, 1, 0, 0, 0, 0, 0, 1};
+      STIM_START:    return '{1, 1, 1, 0, 0, 0, 1, 0};
+      STIM_POS:      return '{1, 0, 1, 0, 0, 1, 1, 0};
+      STIM_NEG:      return '{1, 0, 1, 0, 0, 1, 0, 0};
+      STIM_END:      return '{1, 0, 1, 0, 0, 0, 0, 0};
+      DISCHARGE:     return '{1, 1, 1, 0, 1, 0, 0, 0};
+      DISCHARGE_END: return '{1, 1, 1, 1, 0, 0, 0, 0};
+      OFF_START:     return '{1, 1, 1, 0, 0, 0, 0, 0};
+      default:       return '{0, 0, 1, 0, 0, 0, 0, 0};
+    endcase
+  endfunction
+
+  // State and registered controls
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode  <= OFF;
+      count <= '0;
+      {en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready} <= controls_of(OFF);
+    end else begin
+      mode  <= mode_next;
+      count <= count_next;
+      {en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready} <= controls_of(mode_next);
+    end
+  end
+
+endmodule

@@ -1,0 +1,224 @@
+"""Known answers for the testbench measurements."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+VDDD = 1.2
+STEP = 1e-6
+
+
+def logic(time, rises, falls=()):
+    level = np.zeros_like(time)
+    for t in rises:
+        level[time >= t] = VDDD
+    for t in falls:
+        level[time >= t] = 0.0
+    return level
+
+
+def decay(time, start, initial, tau):
+    out = np.zeros_like(time)
+    after = time >= start
+    out[after] = initial * np.exp(-(time[after] - start) / tau)
+    return out
+
+
+def record_values(settled):
+    return {"vddd": VDDD, "vout_settled": settled, "op_en_bias": VDDD, "op_en_amp": VDDD,
+            "op_hold": 0.0, "op_fast": 0.0, "op_dis": 0.0, "op_stim_en": 0.0}
+
+
+class Edges(unittest.TestCase):
+    def test_rising_and_falling_are_not_swapped(self):
+        time = np.arange(0, 1e-3, STEP)
+        level = logic(time, [0.2e-3], [0.7e-3])
+        self.assertAlmostEqual(measure.edges(time, level, True, 0.6)[0], 0.2e-3, delta=STEP)
+        self.assertAlmostEqual(measure.edges(time, level, False, 0.6)[0], 0.7e-3, delta=STEP)
+
+
+class LastExit(unittest.TestCase):
+    def test_exponential_leaves_band_at_known_time(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = 1.5 + decay(time, 1e-3, 0.1, 0.2e-3)
+        # 0.1 exp(-t / tau) = 5 mV at t = tau ln 20
+        expected = 0.2e-3 * math.log(20)
+        self.assertAlmostEqual(measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3), expected, delta=2 * STEP)
+
+    def test_twice_the_band_gives_a_shorter_time(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = 1.5 + decay(time, 1e-3, 0.1, 0.2e-3)
+        wide = measure.last_exit(time, signal, 1.5, 10e-3, 1e-3, 3.9e-3)
+        self.assertAlmostEqual(wide, 0.2e-3 * math.log(10), delta=2 * STEP)
+
+    def test_negative_excursion_counts(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = 1.5 - decay(time, 1e-3, 0.1, 0.2e-3)
+        self.assertAlmostEqual(measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3),
+                               0.2e-3 * math.log(20), delta=2 * STEP)
+
+    def test_late_excursion_is_the_last_exit(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = np.full_like(time, 1.5)
+        signal[(time > 2.5e-3) & (time < 2.6e-3)] = 1.52
+        self.assertAlmostEqual(measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3), 1.6e-3, delta=2 * STEP)
+
+    def test_unsettled_output_fails(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = 1.5 + decay(time, 1e-3, 0.1, 5e-3)
+        with self.assertRaises(measure.MeasureError):
+            measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3)
+
+    def test_watch_past_the_run_fails(self):
+        time = np.arange(0, 4e-3, STEP)
+        with self.assertRaises(measure.MeasureError):
+            measure.last_exit(time, np.full_like(time, 1.5), 1.5, 5e-3, 1e-3, 5e-3)
+
+
+class Tone(unittest.TestCase):
+    def test_amplitude_with_offset_and_drift(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = 1.4 + 30.0 * time + 5e-3 * np.sin(2 * math.pi * 1e3 * time + 0.7)
+        amplitude = measure.tone_amplitude(time, signal, 1e3, 1e-3, 3e-3)
+        self.assertAlmostEqual(amplitude, 5e-3, delta=5e-3 * 1e-3)
+
+    def test_half_amplitude_is_seen(self):
+        time = np.arange(0, 4e-3, STEP)
+        signal = 2.5e-3 * np.sin(2 * math.pi * 1e3 * time)
+        self.assertAlmostEqual(measure.tone_amplitude(time, signal, 1e3, 1e-3, 3e-3), 2.5e-3, delta=1e-6)
+
+
+def wake_wave(first_tau, second_tau, gain=50.0):
+    time = np.arange(0, 10.2e-3, STEP)
+    settled = 1.5
+    vout = settled + decay(time, 0.2e-3, 0.2, first_tau) - decay(time, 5.2e-3, 0.2, second_tau)
+    vout[time < 0.2e-3] = settled
+    vout[(time >= 3.2e-3) & (time < 5.2e-3)] = settled
+    vout = vout + 100e-6 * gain * np.sin(2 * math.pi * 1e3 * time) * (time >= 8.2e-3)
+    wake = logic(time, [0.2e-3, 5.2e-3], [3.2e-3])
+    wake[time >= 5.2e-3] = VDDD
+    values = record_values(settled)
+    values.update({"watch": 3e-3, "gain_start": 8.2e-3, "gain_stop": 10.2e-3})
+    return {"time": time, "v(vout)": vout, "v(wake)": wake}, values
+
+
+class Wake(unittest.TestCase):
+    def test_later_wake_wins_in_both_orders(self):
+        # 0.2 exp(-t / tau) leaves a 5 mV band at tau ln 40
+        slow, fast = 0.15e-3, 0.05e-3
+        for first, second in ((slow, fast), (fast, slow)):
+            wave, values = wake_wave(first, second)
+            figure = measure.wake(wave, values)["wake_ms"]
+            self.assertAlmostEqual(figure, 1e3 * slow * math.log(40), delta=0.01)
+
+    def test_band_follows_the_measured_gain(self):
+        wave, values = wake_wave(0.15e-3, 0.05e-3, gain=100.0)
+        self.assertAlmostEqual(measure.wake(wave, values)["wake_ms"], 0.15 * math.log(20), delta=0.01)
+
+    def test_operating_point_outside_record_fails(self):
+        wave, values = wake_wave(0.15e-3, 0.05e-3)
+        values["op_hold"] = VDDD
+        with self.assertRaises(measure.MeasureError):
+            measure.wake(wave, values)
+
+
+def seq_wave(gain_db_after, pulse_positive=0.5):
+    time = np.arange(0, 7.8e-3, STEP)
+    pulse_start, phase_change, pulse_end = 3.14e-3, 3.39e-3, 3.64e-3
+    amplitude = np.where(time < pulse_end, 100e-6 * 10 ** (34.0 / 20), 100e-6 * 10 ** (gain_db_after / 20))
+    vout = 1.5 - amplitude * np.sin(2 * math.pi * 1e3 * time)
+    bath = np.full_like(time, 1.5)
+    elec = bath + 0.1
+    elec[(time >= pulse_start) & (time < phase_change)] = 1.5 + pulse_positive
+    elec[(time >= phase_change) & (time < pulse_end)] = 1.5 - 0.5
+    wave = {
+        "time": time, "v(vout)": vout, "v(elec)": elec, "v(bath)": bath,
+        "v(wake)": logic(time, [0.1e-3]),
+        "v(stim_en)": logic(time, [pulse_start], [pulse_end]),
+        "v(stim_ph)": logic(time, [pulse_start - 10e-6], [phase_change]),
+    }
+    values = {"vddd": VDDD, "wake_delay": 1e-3, "recovery_delay": 2e-3, "window": 2e-3}
+    return wave, values
+
+
+class Seq(unittest.TestCase):
+    def test_worst_window_is_reported(self):
+        wave, values = seq_wave(33.0)
+        self.assertAlmostEqual(measure.seq(wave, values)["tone_err_db"], 1.0, delta=0.01)
+
+    def test_missed_pulse_gives_99(self):
+        wave, values = seq_wave(34.0, pulse_positive=0.4)
+        self.assertEqual(measure.seq(wave, values)["tone_err_db"], 99.0)
+
+    def test_pulse_levels_have_their_signs(self):
+        wave, values = seq_wave(34.0, pulse_positive=0.45)
+        positive, negative = measure.pulse_levels(wave, values)
+        self.assertAlmostEqual(positive, 0.45, delta=1e-9)
+        self.assertAlmostEqual(negative, -0.5, delta=1e-9)
+
+
+class Startup(unittest.TestCase):
+    def test_slowest_branch_in_both_orders(self):
+        time = np.arange(0, 200e-6, 0.1e-6)
+        enable = logic(time, [10e-6])
+        quick = 1e-6 * (1 - decay(time, 10e-6, 1.0, 2e-6) / 1.0)
+        quick[time < 10e-6] = 0
+        slow = 1e-7 * (1 - decay(time, 10e-6, 1.0, 10e-6))
+        slow[time < 10e-6] = 0
+        for first, second in ((quick, slow), (slow, quick)):
+            wave = {"time": time, "v(en_bias)": enable, "ib_a": first, "ib_b": second}
+            figure = measure.startup(wave, {"vddd": VDDD})["bias_settle_us"]
+            self.assertAlmostEqual(figure, 10 * math.log(20), delta=0.2)
+
+
+class Stim(unittest.TestCase):
+    def test_largest_magnitude_in_both_orders(self):
+        for values in ({"ielec_a": 80e-6, "ielec_b": -95e-6}, {"ielec_a": -95e-6, "ielec_b": 80e-6}):
+            self.assertAlmostEqual(measure.stim({}, values)["ipeak_ua"], 95.0)
+
+
+class Files(unittest.TestCase):
+    def run_main(self, bench, wave_text, values_text):
+        with tempfile.TemporaryDirectory() as folder:
+            if wave_text is not None:
+                with open(os.path.join(folder, "wave.txt"), "w") as handle:
+                    handle.write(wave_text)
+            with open(os.path.join(folder, "values.txt"), "w") as handle:
+                handle.write(values_text)
+            script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+            return subprocess.run([sys.executable, script, bench], capture_output=True, text=True,
+                                  env=dict(os.environ, SIGNOFF_DIR=folder))
+
+    def test_missing_wave_fails(self):
+        result = self.run_main("wake", None, "watch 3e-3\n")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("wake_ms", result.stdout)
+
+    def test_garbled_wave_fails(self):
+        result = self.run_main("wake", "time v(vout) v(wake)\n0 1.5\n1e-6 1.5 0 7\n", "watch 3e-3\n")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_garbled_value_fails(self):
+        result = self.run_main("stim", None, "ielec_a 8e-5x\n")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("ipeak_ua", result.stdout)
+
+    def test_missing_value_fails(self):
+        wave, values = wake_wave(0.15e-3, 0.05e-3)
+        text = "time v(vout) v(wake)\n" + "\n".join(
+            f"{t} {v} {w}" for t, v, w in zip(wave["time"], wave["v(vout)"], wave["v(wake)"]))
+        del values["vout_settled"]
+        result = self.run_main("wake", text, "".join(f"{k} {v}\n" for k, v in values.items()))
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
