@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl setup sim check unit signoff clean
+.PHONY: all rtl rtl-test setup sim check unit signoff clean
 
 all: rtl
 
@@ -27,12 +27,22 @@ $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+$(BUILD)/rtl/seq_tb.vvp: rtl/seq.sv tests/rtl/seq_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# sequencer testbench in Icarus, and a lint in Verilator
+rtl-test: $(BUILD)/rtl/seq_tb.vvp
+	vvp -n $< | tee $(BUILD)/rtl/seq_tb.log
+	grep -q '^failures = 0$$' $(BUILD)/rtl/seq_tb.log
+	verilator --lint-only -Wall rtl/seq.sv
+
 # seq testbench at typical, and its plot
 sim: setup rtl
 	signoff sim signoff/channel.toml seq --corner tt --samples 0
 	$(PYTHON) doc/plot_seq.py $(BUILD)/signoff/channel.sim.seq/spec/seq/tt/wave.txt doc/plots/seq_tt.png
 
-unit: setup
+unit: setup rtl-test
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff: setup rtl

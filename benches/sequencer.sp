@@ -16,8 +16,8 @@ Aout [d_en_bias d_en_amp d_hold d_fast d_dis d_stim_en d_stim_ph d_ready]
 * Series sources that hold RECORD for the transient's initial operating point and are zero from 1 ns on.
 * The RTL can run only once in an ngspice process, so there is no separate .op; the bridges give 0 at the
 * operating point, and reset is pulsed at 1 us to put the sequencer into OFF.
-Vop_en_bias s_en_bias o_en_bias PWL(0 {vddd} 1n 0)
-Vop_en_amp s_en_amp o_en_amp PWL(0 {vddd} 1n 0)
+Vop_en_bias o_en_bias s_en_bias PWL(0 {vddd} 1n 0)
+Vop_en_amp o_en_amp s_en_amp PWL(0 {vddd} 1n 0)
 Rc_en_bias o_en_bias en_bias 2k
 Rc_en_amp o_en_amp en_amp 2k
 Rc_hold s_hold hold 2k

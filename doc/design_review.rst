@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each
+finding below is a failing case that the plan had, the fix that the design carries, and the test or run
+that shows the fix. A finding whose fix is not built yet says so, and its case stands in the pending list
+(signoff/pending) until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A degenerated discharge amplifier with a loop crossover of a few kHz has about 1 uS. With VOUT clipped
+       1.3 V from VREF it gives 1 to 2 uA instead of its 10 uA tail, so the 1.8 nC left on Ce after a pulse
+       takes 1 to 2 ms to return and recovery misses at every corner.
+     - high
+     - discharge_amp is a plain OTA with tens of uS, so its 10 uA tail sets the current once VOUT is 0.1 V
+       from VREF. DISCHARGE lasts 500 us.
+     - recovery at every corner, recovery_mismatch, discharge_pm
+   * - 2
+     - Under mismatch the offsets of discharge_amp and ota_fb differ by several mV at VOUT. The output is
+       released at one and settles at the other with the 16 ms high-pass time constant, so a 10 mV step
+       stays outside the 5 mV band for about 7 ms.
+     - high
+     - SETTLE follows RESTORE and DISCHARGE. In it, fast raises ota_fb's transconductance so that the
+       high-pass loop settles with a time constant of 40 us or less and clears the difference.
+     - wake_mismatch, recovery_mismatch, and the sequencer patch tests/faults/no_settle.patch, which takes
+       SETTLE out
+   * - 3
+     - The wake band was centred on VOUT just before OFF, which after the first wake is still the unsettled
+       value, so the second wake could pass with an error of up to 55 mV.
+     - high
+     - The settled value is the RECORD operating point of the same deck, corner and sample, and the band is
+       100 uV times the gain measured in the same deck. An output still outside the band at the end of its
+       watch fails to measure.
+     - wake, recovery and seq testbenches; tests/test_measure.py
+   * - 4
+     - IREF was sunk in OFF to keep ota_fb biased, which gives 1.3 uA in power-down.
+     - medium
+     - IREF is taken only while en_bias is high, ota_fb is off in OFF and starts in its fast state. The
+       power-down figure counts the VDD, VDDD and IREF pins.
+     - pd_current at 0 and 70 C, startup
+   * - 5
+     - A 10 Mohm next-stage load caps ota_fc's gain near 60 dB at the fast corner and costs up to 0.9 dB of
+       closed-loop gain.
+     - medium
+     - VOUT drives 2 pF with no DC load.
+     - gain (30 samples at each corner), function
+   * - 6
+     - The discharge loop has no DC path, so a plain operating point leaves ota_fc or ELEC clipped and the
+       phase margin is read around a saturated amplifier.
+     - medium
+     - The stab testbench closes the loop at DC with 1 Tohm from VOUT and from ELEC to vx, and prints
+       VOUT - VREF at its operating point.
+     - discharge_pm, with discharge_vout_minus_vref_v in the stab log
+   * - 7
+     - At fHP = 60 Hz the feedback OTA contributes 4.35 uV and the noise misses the 6 uV stretch.
+     - medium
+     - fHP is held to 5 to 20 Hz at every corner, about 10 Hz at tt.
+     - noise and noise_stretch at every corner, hp_corner
+   * - 8
+     - A 1 MHz sequencer clock puts about a million time points into a wake run and CI past 40 minutes.
+     - medium
+     - The sequencer runs at 100 kHz. The CI wake run keeps OFF to 2 ms and watches 3 ms, and a run with
+       20 ms in OFF is a make target.
+     - the wall time that .ci/run prints
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OFF has no length limit and vx floats in it. A leakage of 0.1 pA moves vx by 1 V in about a minute,
+       and RESTORE can move the electrode by at most 1 V (10 uA for 300 us into 3 nF), so after a long
+       power-down the preamplifier may still be clipped when RECORD starts.
+     - high
+     - Not built yet. A path of about 50 nA from VOUT to vx that restores vx before dis is asserted, and a
+       wake testbench that starts with vx at each rail.
+     - pending (long_power_down)
+   * - 2
+     - VOUT ends DISCHARGE at VREF plus discharge_amp's offset and RECORD at VREF plus ota_fb's offset. The
+       difference, divided by the gain, stays on the electrode as a new held voltage, so each pulse and
+       wake-up adds a fraction of a millivolt of the same sign, and the electrode has no DC return.
+     - medium
+     - Not built yet. A weak DC return of ELEC to VREF outside pulses (about 100 Mohm), and the electrode's
+       drift over thousands of pulses and wake-ups checked in the model.
+     - pending (electrode_drift)
+   * - 3
+     - Into 10 kohm and 3 nF the largest current at the phase change is about 100 uA whatever the limiter
+       does, so a buffer with no limiter, or one set to 200 uA, still meets stim_limit.
+     - high
+     - The stim testbench also loads ELEC with 1 kohm and with 100 ohm to VREF through both phases, and
+       reports the largest current of every run.
+     - stim_limit, and the planted fault tests/faults/stim_mirror_ratio.patch
+   * - 4
+     - When fast falls, ota_fb's mirror gates move by about n UT ln(400) and their discharge is copied into
+       vx. With 10 fF of gate capacitance that is 2 fC, or 20 mV at VOUT against a 5 mV band.
+     - high
+     - See the handover note in doc/failures/ota_fb_handover.md.
+     - wake and recovery at tt
+   * - 5
+     - The sequencer had no defined power-down request. A wake level that falls during a pulse could leave
+       Ce charged by up to 0.6 V through OFF.
+     - medium
+     - wake is a level. A started wake-up or pulse always runs through SETTLE, so a pulse is followed by
+       DISCHARGE and SETTLE before OFF. The clock must run for 1.24 ms after wake falls.
+     - tests/rtl/seq_tb.sv, which drops wake in every mode
