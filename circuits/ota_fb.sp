@@ -58,6 +58,13 @@ xsink_18 sink_18 diode_p sink_17 vss sg13_hv_nmos w=0.5u l=4u ng=1
 xsink_19 sink_19 diode_p sink_18 vss sg13_hv_nmos w=0.5u l=4u ng=1
 xsink_20 out diode_p sink_19 vss sg13_hv_nmos w=0.5u l=4u ng=1
 
+* Charge balance at the fast-to-normal handover. When fast falls, every diode node of the output
+* mirrors slews by about n UT ln(640), and the charge its capacitance gives back reaches vx through
+* its own ratio. The sink side gives back about 1 fC more than the source side, which is 7 mV at
+* VOUT. This cap on source_diode, which reaches vx at 1/10, returns the same charge on the source
+* side.
+xlag source_diode vdd cap_cmim w=4.5u l=4.5u
+
 * wire loads
 xwire_gate gate vss cparasitic c=2f
 xwire_sink diode_p vss cparasitic c=5f
