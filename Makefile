@@ -43,7 +43,7 @@ sim: setup rtl
 	$(PYTHON) doc/plot_seq.py $(BUILD)/signoff/channel.sim.seq/spec/seq/tt/wave.txt doc/plots/seq_tt.png
 
 unit: setup rtl-test
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: setup rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

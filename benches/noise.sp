@@ -8,9 +8,18 @@ XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp hold fast dis stim_e
 
 .control
 set num_threads=1
+op
+let offset = v(vout) - v(vref)
+echo "vout_minus_vref_v = $&offset"
+
+* A VOUT far from VREF means ngspice gave up on the operating point, and no figure is read from it.
+if abs(offset) lt 0.1
 noise v(vout) vsig dec 50 100 5k
 setplot noise2
 let vn_uvrms = 1e6 * inoise_total
 echo "vn_uvrms = $&vn_uvrms"
+else
+echo "operating point outside the linear range, no figures"
+end
 .endc
 .end

@@ -8,13 +8,22 @@ XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp hold fast dis stim_e
 
 .control
 set num_threads=1
-ac lin 1 1k 1k
-let signal_gain = vm(vout)[0]
+op
+let offset = v(vout) - v(vref)
+echo "vout_minus_vref_v = $&offset"
+
+* A VOUT far from VREF means ngspice gave up on the operating point, and no figure is read from it.
+if abs(offset) lt 0.1
+ac lin 3 900 1.1k
+meas ac signal_gain find vm(vout) at=1k
 alter vsig acmag = 0
 alter vsup acmag = 1
-ac lin 1 1k 1k
-let supply_gain = vm(vout)[0]
-let psrr_db = 20 * log10(signal_gain / supply_gain)
+ac lin 3 900 1.1k
+meas ac supply_gain find vm(vout) at=1k
+let psrr_db = 20 * log10(ac1.signal_gain / supply_gain)
 echo "psrr_db = $&psrr_db"
+else
+echo "operating point outside the linear range, no figures"
+end
 .endc
 .end

@@ -6,8 +6,9 @@ Vsig esrc bath DC 0.1
 XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp hold fast dis stim_en stim_ph channel
 
 * A low electrode impedance or a shorted lead demands far more than the limit, which a load of
-* 10 kohm and 3 nF never does.
-Rshunt ELEC bath 1e12
+* 10 kohm and 3 nF never does. The shunt sits behind the pin's ammeter, so that the figure is the
+* whole current out of ELEC.
+Rshunt elec_e bath 1e12
 
 * STIM_POS from 20 us, STIM_NEG from 270 us, off at 520 us
 Vc_en_bias c_en_bias 0 {vddd}

@@ -33,8 +33,10 @@ First review
      - high
      - SETTLE follows RESTORE and DISCHARGE. In it, fast raises ota_fb's transconductance so that the
        high-pass loop settles with a time constant of 40 us or less and clears the difference.
-     - wake_mismatch, recovery_mismatch, and the sequencer patch tests/faults/no_settle.patch, which takes
-       SETTLE out
+     - wake_mismatch and recovery_mismatch, which have no figure yet, and the planted fault no_settle
+       (tests/faults/no_settle.patch), which takes SETTLE out of the sequencer. The logic testbench catches
+       it with 11 failures in Icarus and in Verilator. That it also fails wake or recovery cannot be shown
+       until those rows are measured, and stands in the pending list
    * - 3
      - The wake band was centred on VOUT just before OFF, which after the first wake is still the unsettled
        value, so the second wake could pass with an error of up to 55 mV.
@@ -92,7 +94,8 @@ Second review
        power-down the preamplifier may still be clipped when RECORD starts.
      - high
      - Not built yet. A path of about 50 nA from VOUT to vx that restores vx before dis is asserted, and a
-       wake testbench that starts with vx at each rail.
+       wake testbench that starts with vx at each rail. The wake testbench shows the same mechanism after a
+       cold start (design note "Cold start moves the electrode away from its rest voltage").
      - pending (long_power_down)
    * - 2
      - VOUT ends DISCHARGE at VREF plus discharge_amp's offset and RECORD at VREF plus ota_fb's offset. The
@@ -107,14 +110,21 @@ Second review
        does, so a buffer with no limiter, or one set to 200 uA, still meets stim_limit.
      - high
      - The stim testbench also loads ELEC with 1 kohm and with 100 ohm to VREF through both phases, and
-       reports the largest current of every run.
-     - stim_limit, and the planted fault tests/faults/stim_mirror_ratio.patch
+       reports the largest current of every run. The shunt sits behind the pin's ammeter, so that the whole
+       current out of ELEC is measured. With it the limiter holds at 79 to 81 uA, and the row misses at 114
+       to 126 uA from a spike of about 0.3 ns when stim_en falls, which is still open.
+     - stim_limit, and the planted fault stim_mirror_ratio (output mirrors of 16 units), which gives 160 to
+       200 uA but cannot be judged while the row misses without it
    * - 4
      - When fast falls, ota_fb's mirror gates move by about n UT ln(400) and their discharge is copied into
        vx. With 10 fF of gate capacitance that is 2 fC, or 20 mV at VOUT against a 5 mV band.
      - high
-     - See the handover note in doc/failures/ota_fb_handover.md.
-     - wake and recovery at tt
+     - A 31 fF cap_cmim on ota_fb's source-side diode returns the same charge on the source side as the
+       sink side gives back. In the preamplifier alone the step after the handover fell from +6.8 mV to
+       +0.2 mV at tt and -2.2 mV at the slow corner. At the fast corner a 10 mV offset change from leakage
+       remains (design note "Charge at the fast-to-normal handover of ota_fb").
+     - preamplifier transients outside CI; wake and recovery, which are still open (design note "No
+       operating point for the whole channel in RECORD")
    * - 5
      - The sequencer had no defined power-down request. A wake level that falls during a pulse could leave
        Ce charged by up to 0.6 V through OFF.

@@ -83,7 +83,7 @@ module seq_tb;
 
   // A wake that falls in the named mode must end in OFF, and a pulse that has started must first run
   // through DISCHARGE and SETTLE.
-  task automatic wake_falls_in(input string name, input bool with_pulse);
+  task automatic wake_falls_in(input string name, input bit with_pulse);
     bit seen_discharge = 0, seen_settle = 0;
     int n = 0;
     reset();
@@ -108,7 +108,11 @@ module seq_tb;
   endtask
 
   initial begin
-    // reset values, with rst_n going from unknown to low
+    // reset values, with rst_n going from unknown to low. Verilator has no unknown, so there rst_n
+    // starts high to give the asynchronous reset an edge.
+`ifdef VERILATOR
+    rst_n = 1'b1;
+`endif
     #1 rst_n = 1'b0;
     #1;
     if ((^{en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready}) === 1'bx)

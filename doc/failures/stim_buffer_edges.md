@@ -1,0 +1,27 @@
+# Stimulation buffer: current spikes at the phase and enable edges
+
+## What was seen
+
+In the first cut of the stimulation buffer (stimulation buffer alone, tt, 100 ohm load), pulling the
+first stage's output low at disable gave a -230 uA spike into the electrode, and the 1 V step of the
+level mux at each phase change added about 6 uA above the 80 uA limit.
+
+## Cause
+
+Both edges couple into out through the Miller capacitor and through the input pair's gate
+capacitance, faster than the loop can correct.
+
+## Fix
+
+The first stage's output is left floating when the buffer is off, and 0.5 pF on the mux output slows the
+level step to tens of nanoseconds. The peak then sits about 1 uA above the plateau. The floating node is
+one of the weakly defined nodes of the design note "No operating point for the whole channel in RECORD".
+
+## Still open
+
+In the channel's stim testbench, once its shunt was moved behind the pin's ammeter, the current at ELEC
+with 100 ohm across the electrode reached 126 uA at tt, 114 uA at the slow corner and 124 uA at the fast
+corner, for about 0.3 ns when stim_en falls, while the output NMOS is already turning off. Weakening the
+pull-down of the output mirror's gate, or of the first stage's mirror node, made the spike larger (up to
+171 uA at the fast corner), so the charge comes from a faster path than those two. The disable edge needs
+its own order, with the output devices released before the bias is cut.
