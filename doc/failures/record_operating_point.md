@@ -22,6 +22,15 @@ the AC runs), and ngspice's transient operating point over 300 ms were tried. Th
 point cannot work in RECORD, because CI's initial charge can only be corrected by ota_fb's 0.7 pA, which
 takes seconds.
 
+A smaller case fails too: the preamplifier with the bias block and an ideal 1 uA into IREF. The same
+deck with ideal 1 uA and 88 nA sinks in place of the bias block converges through source stepping, and
+then gives 33.96 dB at 1 kHz, a high-pass corner of 6.4 Hz and a low-pass corner of 79 kHz at tt (block
+run outside CI, schematic). With the bias block it converges when only ota_fc is fed from it, so the
+trouble is ota_fb fed by a transistor mirror: during source stepping ota_fb is still without current
+while ota_fc already holds vx, and vx then has no DC path at all. Direct Newton from zero ends in a
+singular matrix (every node reads NaN) in both cases, because the PSP and r3_cmc devices do not load
+their junctions with gmin the way ngspice's built-in models do.
+
 ## Likely cause and next step
 
 The PSP instances carry internal nodes that are defined only weakly at DC (the bulk resistor nodes read
