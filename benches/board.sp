@@ -21,7 +21,8 @@ Rstn vstn0 VSTN 100
 Iiref 0 iref_s {iref}
 Riref iref_s 0 100meg
 Dclamp iref_s vsup dclamp
-.model dclamp d is=1e-14
+* The clamp's 1 kohm keeps ngspice's time step out of the bare exponential at the first time point.
+.model dclamp d is=1e-14 rs=1k
 Vpin_iref iref_s IREF 0
 
 * electrode with its 100 mV offset (and the test signal) to the bath, ammeter at the pin

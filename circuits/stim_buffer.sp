@@ -37,18 +37,27 @@ XMP pdrain n3 vdd vdd sg13_hv_pmos w=48u l=2u ng=8
 
 * Drain switch: an off hv PMOS leaks about 9 pA per um into a drain at 0 V (fast, 70 C), so only
 * this narrow device, and never the wide output PMOS, touches out.
-XMPD out en_n pdrain vdd sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMPD out en_n_slow pdrain vdd sg13_hv_pmos w=2.5u l=0.4u ng=1
 
 * compensation
 XCC out x cap_cmim w=30u l=30u                    ; 1.35 pF, crossover near 2 MHz
 
+* slow local enables
+* The output NMOS gives back tens of femtocoulombs of channel charge into ELEC when its gate is
+* pulled down in a nanosecond, which showed as 125 uA into 100 ohm at disable. These weak inverters
+* stretch the edges that release the output stage to a few hundred nanoseconds.
+XSI1P en_n_slow en vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XSI1N en_n_slow en vss vss sg13_hv_nmos w=0.5u l=20u ng=1
+XSI2P en_slow en_n_slow vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XSI2N en_slow en_n_slow vss vss sg13_hv_nmos w=0.5u l=20u ng=1
+
 * off state
 * x is left floating, because pulling it down at disable kicks out through Cc by far more than the limit.
-XMOFFB pb en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMOFF3 n3 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMOFF1 n1 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMOFF2 n2 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMOFFD d1 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMOFFB pb en_slow vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMOFF3 n3 en_slow vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMOFF1 n1 en_n_slow vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMOFF2 n2 en_n_slow vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMOFFD d1 en_n_slow vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * wire loads
 XWIN in vss cparasitic c=5f

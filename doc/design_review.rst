@@ -111,10 +111,10 @@ Second review
      - high
      - The stim testbench also loads ELEC with 1 kohm and with 100 ohm to VREF through both phases, and
        reports the largest current of every run. The shunt sits behind the pin's ammeter, so that the whole
-       current out of ELEC is measured. With it the limiter holds at 79 to 81 uA, and the row misses at 114
-       to 126 uA from a spike of about 0.3 ns when stim_en falls, which is still open.
+       current out of ELEC is measured. With it a spike of 114 to 126 uA showed when stim_en fell, which slow
+       local enables inside the buffer brought down to 81 to 85 uA at the three corners.
      - stim_limit, and the planted fault stim_mirror_ratio (output mirrors of 16 units), which gives 160 to
-       200 uA but cannot be judged while the row misses without it
+       200 uA but cannot be judged while some mismatch samples of the row find no operating point
    * - 4
      - When fast falls, ota_fb's mirror gates move by about n UT ln(400) and their discharge is copied into
        vx. With 10 fF of gate capacitance that is 2 fC, or 20 mV at VOUT against a 5 mV band.

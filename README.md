@@ -27,8 +27,9 @@ subcircuit under circuits/, and circuits/channel.sp connects them.
 
 Every figure below comes from the schematic, from one run of `signoff sim signoff/channel.toml BENCH
 --corner C --samples 0` at the corner named in the column (tt 3.3 V 27 C, slow ss 3.0 V 0 C, fast ff
-3.6 V 70 C), except the logic rows, which come from `python3 benches/rtl.py`. Mismatch samples were not
-run outside CI. Rows that are not met, or have no figure yet, are listed with their reasons in
+3.6 V 70 C), except the logic rows, which come from `python3 benches/rtl.py`, and the flow rows, from
+`python3 flow/run.py`. Of the mismatch samples, only those of stim_limit were run outside CI (10 at each
+corner, at most 90.2 uA at the fast corner). Rows that are not met, or have no figure yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
 | Row | Limit | tt | slow | fast | Status |
@@ -37,14 +38,15 @@ signoff/pending, which CI prints.
 | power: recording power | at most 100 uW | 24.6 uW | 22.2 uW | 26.9 uW | met |
 | pd_current: power-down current, 0 and 70 C | at most 1 uA | 0.0015 uA | 0.0012 uA | 0.0028 uA | met |
 | startup: bias start-up | at most 100 us | 4.85 us | 5.75 us | 3.95 us | met |
-| stim_limit: peak current at ELEC | at most 100 uA | 126 uA | 114 uA | 124 uA | missed, from a spike at the disable edge |
+| stim_limit: peak current at ELEC | at most 100 uA | 83.8 uA | 81.4 uA | 85.2 uA | open: 2 of 10 mismatch samples at tt and slow find no operating point |
 | logic_bench, logic_reset, logic_verilator | 0 | 0, 0, 0 | | | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 7997 ns, 0.188 ns | | | met, at the flow's own slow and fast corners |
 | gain, flatness, hp_corner, noise, psrr | | | | | no figure: no RECORD operating point |
 | preamp_pm, discharge_pm, stim_pm | at least 45 deg | | | | no figure: no operating point |
 | wake, recovery | 1 ms, 2 ms | | | | no figure: no settled value |
 
-The 80 uA current limit itself holds: with 100 ohm across the electrode the plateau is 79 to 81 uA at
-the three corners, and the misses above come from a pulse of about 0.3 ns when stim_en falls. The design
+The 80 uA current limit holds: with 100 ohm across the electrode the plateau is 79 to 81 uA at the three
+corners, and the largest current, at the edge where stim_en falls, is 81 to 85 uA. The design
 notes in doc/failures/ describe each problem met so far, with its cause and fix, and
 doc/design_review.rst holds the review findings with the test or run that covers each.
 

@@ -17,11 +17,14 @@ The first stage's output is left floating when the buffer is off, and 0.5 pF on 
 level step to tens of nanoseconds. The peak then sits about 1 uA above the plateau. The floating node is
 one of the weakly defined nodes of the design note "No operating point for the whole channel in RECORD".
 
-## Still open
+## The disable edge
 
 In the channel's stim testbench, once its shunt was moved behind the pin's ammeter, the current at ELEC
 with 100 ohm across the electrode reached 126 uA at tt, 114 uA at the slow corner and 124 uA at the fast
-corner, for about 0.3 ns when stim_en falls, while the output NMOS is already turning off. Weakening the
-pull-down of the output mirror's gate, or of the first stage's mirror node, made the spike larger (up to
-171 uA at the fast corner), so the charge comes from a faster path than those two. The disable edge needs
-its own order, with the output devices released before the bias is cut.
+corner, for about 0.3 ns when stim_en fell. The output NMOS, whose gate was pulled down in a nanosecond,
+gave its channel charge back into ELEC. Weakening only the pull-down of its gate made the spike larger
+(171 uA at the fast corner), because the tail's charge then reached the mirror through the second stage.
+Two weak inverters now derive slow copies of en and en_n for every device that releases the output
+stage, so the whole stage lets go over a few hundred nanoseconds. The largest current is then 83.8 uA
+at tt, 81.4 uA at the slow corner and 85.2 uA at the fast corner (signoff sim of stim, schematic), and at
+most 90.2 uA over 10 mismatch samples at the fast corner.
