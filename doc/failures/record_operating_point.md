@@ -31,12 +31,17 @@ while ota_fc already holds vx, and vx then has no DC path at all. Direct Newton 
 singular matrix (every node reads NaN) in both cases, because the PSP and r3_cmc devices do not load
 their junctions with gmin the way ngspice's built-in models do.
 
+Direct Newton also fails on ota_fc alone in unity feedback, with every node NaN, and converges at
+once when its rppd level shift is replaced by an ideal 196 kohm resistor. The rppd (r3_cmc) is
+therefore one source of the NaN. In the preamplifier, with that resistor ideal, ideal capacitors and
+ideal bias currents, direct Newton still ends in NaN, so the loop's own large Newton steps are another.
+
 ## Likely cause and next step
 
 The PSP instances carry internal nodes that are defined only weakly at DC (the bulk resistor nodes read
 0 V beside a bulk at 1.6 V), and several nodes of the channel are only defined through leakage in
 RECORD: ELEC through the electrode's 1 Gohm, vx through ota_fb's picoamperes, and the internal nodes of
-the off stimulation buffer. The next step is to give every off-state node of the stimulation buffer and
-ota_fb a defined level, and to raise the internal currents of ota_fb above 10 pA, so that the channel
+the off stimulation buffer. The next step is to replace ota_fc's rppd level shift by a MOS one, to give
+every off-state node of the stimulation buffer and ota_fb a defined level, and to raise the internal currents of ota_fb above 10 pA, so that the channel
 converges with a shunt that is small against every node current except the one at vx, where a zero-
 current aid can stand in.
