@@ -121,7 +121,8 @@ Second review
      - high
      - A 31 fF cap_cmim on ota_fb's source-side diode returns the same charge on the source side as the
        sink side gives back. In the preamplifier alone the step after the handover fell from +6.8 mV to
-       +0.2 mV at tt and -2.2 mV at the slow corner. At the fast corner a 10 mV offset change from leakage
+       +0.2 mV at tt and -2.2 mV at the slow corner with an earlier array, and is +1.3 mV at tt with the
+       present one. At the fast corner a 10 mV offset change from leakage
        remains (design note "Charge at the fast-to-normal handover of ota_fb").
      - preamplifier transients outside CI; wake and recovery, which are still open (design note "No
        operating point for the whole channel in RECORD")

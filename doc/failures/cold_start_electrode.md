@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the wake testbench at tt, the first wake-up after reset found vx about 0.17 V away from its RECORD
+In the wake testbench at tt (signoff sim, schematic), the first wake-up after reset found vx about 0.17 V away from its RECORD
 value. RESTORE then drove ELEC from 1.600 V to 1.379 V so that VOUT came back to VREF. In RECORD, Ce
 relaxes back through the electrode's 1 Gohm (3 s) at about 73 mV/s, and ota_fb, which can deliver only
 0.7 pA into vx, cannot follow 7.6 pF times that rate. VOUT drifts by about 10 mV/ms.

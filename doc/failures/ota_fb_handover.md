@@ -23,8 +23,11 @@ dropped.
 ## Fix
 
 A cap_cmim of 4.5 um by 4.5 um (about 31 fF) on source_diode returns the missing charge on the source
-side. The step after the handover is then +0.2 mV at tt, -2.2 mV at the slow corner and -9.5 mV at the
-fast corner (preamplifier alone, supply-ramp transient). At the fast corner the residual is not the
+side. The cap was sized with an earlier array (CI as one instance, top plates on vx), where the step
+after the handover became +0.2 mV at tt, -2.2 mV at the slow corner and -9.5 mV at the fast corner
+(preamplifier alone, ideal bias currents, supply-ramp transient, outside CI). With the array as it now
+stands, bottom plates on vx, the same run gives +1.3 mV at tt; slow and fast were not rerun. At the
+fast corner the residual is not the
 handover charge: at 70 C the normal-mode offset differs from the fast-mode offset by about 10 mV,
 because junction leakage is then comparable with the 0.7 pA output currents of the normal mode. That
 part is still open.
