@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test setup sim check unit signoff clean
+.PHONY: all rtl rtl-test setup sim check unit signoff wake-long clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ rtl-test: $(BUILD)/rtl/seq_tb.vvp
 sim: setup rtl
 	signoff sim signoff/channel.toml seq --corner tt --samples 0
 	$(PYTHON) doc/plot_seq.py $(BUILD)/signoff/channel.sim.seq/spec/seq/tt/wave.txt doc/plots/seq_tt.png
+
+# wake-up with vx at the VDD rail and 20 ms in OFF, at each corner (about 3 minutes each)
+wake-long: setup rtl
+	for corner in tt slow fast; do signoff sim benches/long.toml wake_long --corner $$corner --samples 0 --out $(BUILD)/long/$$corner; done
 
 unit: setup rtl-test
 	$(PYTHON) -m unittest discover -s tests -v

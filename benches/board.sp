@@ -1,29 +1,23 @@
-* bench board: supplies, references, electrode and load around the channel
+* bench board: source impedances, electrode and load around the channel (the platform's sources are
+* in supplies.sp)
 
 * analog supply through 1 ohm, ammeter at the pin
-Vsup vsup 0 {vdd}
 Vpin_vdd vsup vdd_r 0
 Rvdd vdd_r VDD 1
 
 * logic supply of the level shifters
-Vsupd vsupd 0 {vddd}
 Vpin_vddd vsupd VDDD 0
 
 * bath and stimulation levels from the platform, each through 100 ohm
-Vbath bath 0 {vref}
 Rvref bath VREF 100
-Vstp0 vstp0 0 {vref+0.5}
 Rstp vstp0 VSTP 100
-Vstn0 vstn0 0 {vref-0.5}
 Rstn vstn0 VSTN 100
 
-* reference current: a source with 100 Mohm across it, clamped to VDD once the pin lets go
-Iiref 0 iref_s {iref}
+* reference current, with 100 Mohm and 10 pF across it and 10 kohm to the pin
 Riref iref_s 0 100meg
-Dclamp iref_s vsup dclamp
-* The clamp's 1 kohm keeps ngspice's time step out of the bare exponential at the first time point.
-.model dclamp d is=1e-14 rs=1k
-Vpin_iref iref_s IREF 0
+Ciref iref_s 0 10p
+Rsrc_iref iref_s iref_r 10k
+Vpin_iref iref_r IREF 0
 
 * electrode with its 100 mV offset (and the test signal) to the bath, ammeter at the pin
 .include electrode.sp

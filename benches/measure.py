@@ -106,47 +106,56 @@ def tone_amplitude(time, signal, frequency, start, stop):
     return float(math.hypot(coefficients[0], coefficients[1]))
 
 
-def band_of(wave, values):
-    """100 uV at the input, times the gain of the calibration tone that the deck plays in RECORD."""
-    time = column(wave, "time")
-    amplitude = tone_amplitude(time, column(wave, "v(vout)"), TONE_HZ, values["gain_start"], values["gain_stop"])
-    gain = amplitude / TONE_V
+def band_of(values):
+    """100 uV at the input, times the gain of the RECORD operating point of the same circuit and sample."""
+    gain = 10 ** (values["gain_db"] / 20)
     if not gain > 1:
-        raise MeasureError(f"gain {gain} of the calibration tone is implausible")
+        raise MeasureError(f"gain {gain} of the RECORD operating point is implausible")
     return BAND_INPUT_V * gain
 
 
-def check_record_point(values):
-    """The transient's initial operating point, which gives the settled value, must be taken in RECORD."""
-    vddd = values["vddd"]
-    wanted = {"en_bias": vddd, "en_amp": vddd, "hold": 0.0, "fast": 0.0, "dis": 0.0, "stim_en": 0.0}
-    for name, level in wanted.items():
-        if abs(values[f"op_{name}"] - level) > 0.05 * vddd:
-            raise MeasureError(f"operating point not in RECORD: {name} at {values[f'op_{name}']} V")
+def electrode_shift(wave, values):
+    """Largest move of ELEC against the bath from the start of BIAS to the end of SETTLE, over every wake-up."""
+    time = column(wave, "time")
+    threshold = values["vddd"] / 2
+    starts = edges(time, column(wave, "v(en_bias)"), True, threshold)
+    ends = edges(time, column(wave, "v(fast)"), False, threshold)
+    electrode = column(wave, "v(elec)") - column(wave, "v(bath)")
+    shifts = []
+    for start in starts:
+        later = [t for t in ends if t > start]
+        if not later:
+            raise MeasureError(f"the wake-up from {start} s has no end of SETTLE")
+        shifts.append(abs(np.interp(later[0], time, electrode) - np.interp(start, time, electrode)))
+    if not shifts:
+        raise MeasureError("no wake-up in the wave file")
+    return max(shifts)
 
 
 def wake(wave, values):
-    check_record_point(values)
     time = column(wave, "time")
     requests = edges(time, column(wave, "v(wake)"), True, values["vddd"] / 2)
     if len(requests) != 2:
         raise MeasureError(f"expected two wake requests, found {len(requests)}")
     watch = values["watch"]
     vout = column(wave, "v(vout)")
-    band = band_of(wave, values)
+    band = band_of(values)
     times = [last_exit(time, vout, values["vout_settled"], band, t, t + watch) for t in requests]
-    return {"wake_ms": 1e3 * max(times)}
+    return {"wake_ms": 1e3 * max(times), "elec_shift_mv": 1e3 * electrode_shift(wave, values)}
+
+
+# the same figures from the long run with 20 ms in OFF
+wake_long = wake
 
 
 def recovery(wave, values):
-    check_record_point(values)
     time = column(wave, "time")
     ends = edges(time, column(wave, "v(stim_en)"), False, values["vddd"] / 2)
     if len(ends) != 1:
         raise MeasureError(f"expected one pulse, found {len(ends)}")
     watch = values["watch"]
     vout = column(wave, "v(vout)")
-    delay = last_exit(time, vout, values["vout_settled"], band_of(wave, values), ends[0], ends[0] + watch)
+    delay = last_exit(time, vout, values["vout_settled"], band_of(values), ends[0], ends[0] + watch)
     return {"recovery_ms": 1e3 * delay}
 
 
@@ -232,7 +241,7 @@ def stim(wave, values):
     return {"ipeak_ua": 1e6 * max(peaks)}
 
 
-BENCHES = {"wake": wake, "recovery": recovery, "seq": seq, "startup": startup, "stim": stim}
+BENCHES = {"seq": seq, "startup": startup, "stim": stim}
 
 
 def main(argv):

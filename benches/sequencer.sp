@@ -5,23 +5,26 @@
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 Vclk clk 0 PULSE(0 {vddd} 5u 1n 1n 5u 10u)
-Vrst rst_n 0 PWL(0 {vddd} 1u {vddd} 1.001u 0 15u 0 15.001u {vddd})
+Vrst rst_n 0 PWL(0 0 15u 0 15.001u {vddd})
 
 Ain [clk rst_n wake stim_req] [d_clk d_rst_n d_wake d_stim_req] to_logic
-Aseq [d_clk d_rst_n d_wake d_stim_req] [d_en_bias d_en_amp d_hold d_fast d_dis d_stim_en d_stim_ph d_ready]
+Aseq [d_clk d_rst_n d_wake d_stim_req] [d_en_bias d_en_amp d_init d_hold d_fast d_dis d_stim_en d_stim_ph d_ready]
 + seq_rtl
-Aout [d_en_bias d_en_amp d_hold d_fast d_dis d_stim_en d_stim_ph d_ready]
-+ [s_en_bias s_en_amp s_hold s_fast s_dis s_stim_en s_stim_ph ready] to_pins
+Aout [d_en_bias d_en_amp d_init d_hold d_fast d_dis d_stim_en d_stim_ph d_ready]
++ [s_en_bias s_en_amp s_init s_hold s_fast s_dis s_stim_en s_stim_ph ready] to_pins
 
-* Series sources that hold RECORD for the transient's initial operating point and are zero from 1 ns on.
-* The RTL can run only once in an ngspice process, so there is no separate .op; the bridges give 0 at the
-* operating point, and reset is pulsed at 1 us to put the sequencer into OFF.
-Vop_en_bias o_en_bias s_en_bias PWL(0 {vddd} 1n 0)
-Vop_en_amp o_en_amp s_en_amp PWL(0 {vddd} 1n 0)
+* Every control through 2 kohm. The bridges give 0 at the operating point, so these series sources
+* hold INIT there and for the first microsecond: the one mode in which every node of the channel is
+* defined at DC. Reset then puts the sequencer into OFF until 15 us.
+Vop_en_bias o_en_bias s_en_bias PWL(0 {vddd} 1u {vddd} 1.001u 0)
+Vop_en_amp o_en_amp s_en_amp PWL(0 {vddd} 1u {vddd} 1.001u 0)
+Vop_init o_init s_init PWL(0 {vddd} 1u {vddd} 1.001u 0)
+Vop_fast o_fast s_fast PWL(0 {vddd} 1u {vddd} 1.001u 0)
 Rc_en_bias o_en_bias en_bias 2k
 Rc_en_amp o_en_amp en_amp 2k
+Rc_init o_init init 2k
 Rc_hold s_hold hold 2k
-Rc_fast s_fast fast 2k
+Rc_fast o_fast fast 2k
 Rc_dis s_dis dis 2k
 Rc_stim_en s_stim_en stim_en 2k
 Rc_stim_ph s_stim_ph stim_ph 2k

@@ -1,36 +1,43 @@
-* supply: recording power, then the current in power-down
+* supply: recording power after a wake-up, then the current in power-down
 .include board.sp
+.include supplies.sp
+.include sequencer.sp
 .include ../circuits/channel.sp
 
 Vsig esrc bath DC 0.1
-XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp hold fast dis stim_en stim_ph channel
+XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp init hold fast dis stim_en stim_ph channel
 
-* RECORD, then OFF with hold raised 10 us before the rest falls
-Vc_en_bias c_en_bias 0 PWL(0 {vddd} 0.61m {vddd} 0.610001m 0)
-Vc_en_amp c_en_amp 0 PWL(0 {vddd} 0.61m {vddd} 0.610001m 0)
-Vc_hold c_hold 0 PWL(0 0 0.6m 0 0.600001m {vddd})
-Rc_en_bias c_en_bias en_bias 2k
-Rc_en_amp c_en_amp en_amp 2k
-Rc_hold c_hold hold 2k
-Rc_fast 0 fast 2k
-Rc_dis 0 dis 2k
-Rc_stim_en 0 stim_en 2k
-Rc_stim_ph 0 stim_ph 2k
+* wake at 0.1 ms, RECORD from about 0.85 ms, power-down requested at 1.4 ms
+Vwake wake 0 PWL(0 0 0.1m 0 0.100001m {vddd} 1.4m {vddd} 1.400001m 0)
+Vstim stim_req 0 0
 
 .control
 set num_threads=1
-tran 1u 3m
-meas tran rec_vdd avg i(vpin_vdd) from=0.1m to=0.6m
-meas tran rec_vddd avg i(vpin_vddd) from=0.1m to=0.6m
-meas tran rec_iref avg i(vpin_iref) from=0.1m to=0.6m
-meas tran off_vdd avg i(vpin_vdd) from=2.5m to=3m
-meas tran off_vddd avg i(vpin_vddd) from=2.5m to=3m
-meas tran off_iref avg i(vpin_iref) from=2.5m to=3m
-let supply = v(vsup)[0]
-let logic = v(vsupd)[0]
+tran 1u 3.5m
+meas tran rec_vdd avg i(vpin_vdd) from=1.0m to=1.4m
+meas tran rec_vddd avg i(vpin_vddd) from=1.0m to=1.4m
+meas tran rec_iref avg i(vpin_iref) from=1.0m to=1.4m
+meas tran rec_elec avg i(vpin_elec) from=1.0m to=1.4m
+meas tran rec_en_amp min v(en_amp) from=1.0m to=1.4m
+meas tran off_vdd avg i(vpin_vdd) from=3.0m to=3.5m
+meas tran off_vddd avg i(vpin_vddd) from=3.0m to=3.5m
+meas tran off_iref avg i(vpin_iref) from=3.0m to=3.5m
+meas tran off_elec avg i(vpin_elec) from=3.0m to=3.5m
+meas tran off_en_bias max v(en_bias) from=3.0m to=3.5m
+let supply = v(vsup)[length(v(vsup)) - 1]
+let logic = v(vsupd)[length(v(vsupd)) - 1]
 let rec_power_uw = 1e6 * (supply * (rec_vdd + rec_iref) + logic * rec_vddd)
 let pd_current_ua = 1e6 * (abs(off_vdd) + abs(off_vddd) + abs(off_iref))
+let elec_record_pa = 1e12 * abs(rec_elec)
+let elec_off_pa = 1e12 * abs(off_elec)
+* no figure unless the windows lie in RECORD and in OFF
+if rec_en_amp gt 0.9 * logic and off_en_bias lt 0.1 * logic
 echo "rec_power_uw = $&rec_power_uw"
 echo "pd_current_ua = $&pd_current_ua"
+echo "elec_record_pa = $&elec_record_pa"
+echo "elec_off_pa = $&elec_off_pa"
+else
+echo "the averaging windows are not in RECORD and OFF"
+end
 .endc
 .end

@@ -1,11 +1,15 @@
-* wake: wake-up from reset and again after 2 ms of power-down
+* wake: wake-up from a cold channel with vx at a rail, and again after 2 ms of power-down
 .include board.sp
+.include supplies.sp
 .include sequencer.sp
 .include ../circuits/channel.sp
 
-* electrode offset, and a calibration tone in RECORD after the last watch
-Bsig esrc bath V = 0.1 + 100u * sin(2 * pi * 1k * time) * (time >= 8.2m)
-XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp hold fast dis stim_en stim_ph channel
+Vsig esrc bath DC 0.1 AC 1
+XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp init hold fast dis stim_en stim_ph channel
+
+* vx at the ground rail
+.param vx_start=0
+.include cold_vx.sp
 
 * first wake 0.2 ms after reset, held 3 ms, low for 2 ms, second wake watched 3 ms
 Vwake wake 0 PWL(0 0 0.2m 0 0.200001m {vddd} 3.2m {vddd} 3.200001m 0 5.2m 0 5.200001m {vddd})
@@ -16,14 +20,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1u 10.2m
+* A first step of 10 ns: with a larger one the uic start stalls, because d_cosim tightens trtol.
+tran 10n 8.25m 0 1u uic
+wrnodev nodes.txt
 echo "watch 3e-3" > values.txt
-echo "gain_start 8.2e-3" >> values.txt
-echo "gain_stop 10.2e-3" >> values.txt
-.endc
-.include record_point.sp
-.control
-linearize v(vout) v(wake)
-wrdata wave.txt v(vout) v(wake)
+let vddd_level = v(vddd)[length(v(vddd)) - 1]
+echo "vddd $&vddd_level" >> values.txt
+wrdata wave.txt v(vout) v(wake) v(elec) v(bath) v(en_bias) v(fast)
 .endc
 .end

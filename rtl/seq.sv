@@ -1,5 +1,5 @@
 // Wake and stimulation sequencer of the recording channel.
-// A wake request powers the channel up through BIAS, RESTORE and SETTLE into RECORD, and a rising edge of
+// A wake request powers the channel up through BIAS, INIT, RESTORE and SETTLE into RECORD, and a rising edge of
 // stim_req in RECORD runs a biphasic pulse followed by DISCHARGE and SETTLE. Every control edge that could
 // disturb the charge held on the preamplifier's input is broken before the next one is made, one cycle apart.
 // Once a sequence has started it always runs to the end of SETTLE, and only then goes to RECORD or OFF, so a
@@ -8,6 +8,7 @@
 
 module seq #(
     parameter int unsigned BIAS_CYCLES      = 5,   // 50 us at 100 kHz
+    parameter int unsigned INIT_CYCLES      = 15,  // 150 us
     parameter int unsigned RESTORE_CYCLES   = 30,  // 300 us
     parameter int unsigned SETTLE_CYCLES    = 20,  // 200 us
     parameter int unsigned STIM_CYCLES      = 25,  // 250 us each phase
@@ -19,6 +20,7 @@ module seq #(
     input  logic stim_req,
     output logic en_bias,
     output logic en_amp,
+    output logic init,
     output logic hold,
     output logic fast,
     output logic dis,
@@ -30,6 +32,8 @@ module seq #(
   typedef enum logic [3:0] {
     OFF,
     BIAS,
+    INIT,
+    INIT_END,      // init falls before hold and dis rise
     RESTORE,
     RESTORE_END,   // dis falls before hold is released
     SETTLE,
@@ -83,9 +87,15 @@ module seq #(
         end
       BIAS:
         if (count == 0) begin
-          mode_next  = RESTORE;
-          count_next = cycles(RESTORE_CYCLES);
+          mode_next  = INIT;
+          count_next = cycles(INIT_CYCLES);
         end
+      INIT:
+        if (count == 0) mode_next = INIT_END;
+      INIT_END: begin
+        mode_next  = RESTORE;
+        count_next = cycles(RESTORE_CYCLES);
+      end
       RESTORE:
         if (count == 0) mode_next = RESTORE_END;
       RESTORE_END: begin
@@ -130,25 +140,27 @@ module seq #(
 
   // Controls of each mode
   typedef struct packed {
-    logic en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready;
+    logic en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready;
   } controls_t;
 
   function automatic controls_t controls_of(input mode_t m);
     case (m)
-      OFF:           return '{0, 0, 1, 0, 0, 0, 0, 0};
-      BIAS:          return '{1, 0, 1, 1, 0, 0, 0, 0};
-      RESTORE:       return '{1, 1, 1, 1, 1, 0, 0, 0};
-      RESTORE_END:   return '{1, 1, 1, 1, 0, 0, 0, 0};
-      SETTLE:        return '{1, 1, 0, 1, 0, 0, 0, 0};
-      RECORD:        return '{1, 1, 0, 0, 0, 0, 0, 1};
-      STIM_START:    return '{1, 1, 1, 0, 0, 0, 1, 0};
-      STIM_POS:      return '{1, 0, 1, 0, 0, 1, 1, 0};
-      STIM_NEG:      return '{1, 0, 1, 0, 0, 1, 0, 0};
-      STIM_END:      return '{1, 0, 1, 0, 0, 0, 0, 0};
-      DISCHARGE:     return '{1, 1, 1, 0, 1, 0, 0, 0};
-      DISCHARGE_END: return '{1, 1, 1, 1, 0, 0, 0, 0};
-      OFF_START:     return '{1, 1, 1, 0, 0, 0, 0, 0};
-      default:       return '{0, 0, 1, 0, 0, 0, 0, 0};
+      OFF:           return '{0, 0, 0, 1, 0, 0, 0, 0, 0};
+      BIAS:          return '{1, 0, 0, 1, 1, 0, 0, 0, 0};
+      INIT:          return '{1, 1, 1, 0, 1, 0, 0, 0, 0};
+      INIT_END:      return '{1, 1, 0, 0, 1, 0, 0, 0, 0};
+      RESTORE:       return '{1, 1, 0, 1, 1, 1, 0, 0, 0};
+      RESTORE_END:   return '{1, 1, 0, 1, 1, 0, 0, 0, 0};
+      SETTLE:        return '{1, 1, 0, 0, 1, 0, 0, 0, 0};
+      RECORD:        return '{1, 1, 0, 0, 0, 0, 0, 0, 1};
+      STIM_START:    return '{1, 1, 0, 1, 0, 0, 0, 1, 0};
+      STIM_POS:      return '{1, 0, 0, 1, 0, 0, 1, 1, 0};
+      STIM_NEG:      return '{1, 0, 0, 1, 0, 0, 1, 0, 0};
+      STIM_END:      return '{1, 0, 0, 1, 0, 0, 0, 0, 0};
+      DISCHARGE:     return '{1, 1, 0, 1, 0, 1, 0, 0, 0};
+      DISCHARGE_END: return '{1, 1, 0, 1, 1, 0, 0, 0, 0};
+      OFF_START:     return '{1, 1, 0, 1, 0, 0, 0, 0, 0};
+      default:       return '{0, 0, 0, 1, 0, 0, 0, 0, 0};
     endcase
   endfunction
 
@@ -157,11 +169,11 @@ module seq #(
     if (!rst_n) begin
       mode  <= OFF;
       count <= '0;
-      {en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready} <= controls_of(OFF);
+      {en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready} <= controls_of(OFF);
     end else begin
       mode  <= mode_next;
       count <= count_next;
-      {en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready} <= controls_of(mode_next);
+      {en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready} <= controls_of(mode_next);
     end
   end
 

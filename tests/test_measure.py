@@ -32,11 +32,6 @@ def decay(time, start, initial, tau):
     return out
 
 
-def record_values(settled):
-    return {"vddd": VDDD, "vout_settled": settled, "op_en_bias": VDDD, "op_en_amp": VDDD,
-            "op_hold": 0.0, "op_fast": 0.0, "op_dis": 0.0, "op_stim_en": 0.0}
-
-
 class Edges(unittest.TestCase):
     def test_rising_and_falling_are_not_swapped(self):
         time = np.arange(0, 1e-3, STEP)
@@ -96,18 +91,26 @@ class Tone(unittest.TestCase):
         self.assertAlmostEqual(measure.tone_amplitude(time, signal, 1e3, 1e-3, 3e-3), 2.5e-3, delta=1e-6)
 
 
-def wake_wave(first_tau, second_tau, gain=50.0):
-    time = np.arange(0, 10.2e-3, STEP)
+def wake_wave(first_tau, second_tau, gain=50.0, first_shift=3e-3, second_shift=1e-3):
+    """Two wake-ups at 0.2 ms and 5.2 ms, each a decay towards the settled value, with the electrode
+    moved by a known amount during each wake-up."""
+    time = np.arange(0, 8.3e-3, STEP)
     settled = 1.5
     vout = settled + decay(time, 0.2e-3, 0.2, first_tau) - decay(time, 5.2e-3, 0.2, second_tau)
     vout[time < 0.2e-3] = settled
     vout[(time >= 3.2e-3) & (time < 5.2e-3)] = settled
-    vout = vout + 100e-6 * gain * np.sin(2 * math.pi * 1e3 * time) * (time >= 8.2e-3)
     wake = logic(time, [0.2e-3, 5.2e-3], [3.2e-3])
     wake[time >= 5.2e-3] = VDDD
-    values = record_values(settled)
-    values.update({"watch": 3e-3, "gain_start": 8.2e-3, "gain_stop": 10.2e-3})
-    return {"time": time, "v(vout)": vout, "v(wake)": wake}, values
+    en_bias = VDDD * (((time >= 0.23e-3) & (time < 3.25e-3)) | (time >= 5.23e-3))
+    fast = VDDD * (((time >= 0.23e-3) & (time < 0.96e-3)) | ((time >= 5.23e-3) & (time < 5.96e-3)))
+    bath = np.full_like(time, 1.5)
+    elec = bath + 0.1
+    elec[time >= 0.5e-3] += first_shift
+    elec[time >= 5.5e-3] += second_shift
+    values = {"vddd": VDDD, "watch": 3e-3, "vout_settled": settled, "gain_db": 20 * math.log10(gain)}
+    wave = {"time": time, "v(vout)": vout, "v(wake)": wake, "v(en_bias)": en_bias, "v(fast)": fast,
+            "v(elec)": elec, "v(bath)": bath}
+    return wave, values
 
 
 class Wake(unittest.TestCase):
@@ -123,11 +126,38 @@ class Wake(unittest.TestCase):
         wave, values = wake_wave(0.15e-3, 0.05e-3, gain=100.0)
         self.assertAlmostEqual(measure.wake(wave, values)["wake_ms"], 0.15 * math.log(20), delta=0.01)
 
-    def test_operating_point_outside_record_fails(self):
+    def test_implausible_gain_fails(self):
         wave, values = wake_wave(0.15e-3, 0.05e-3)
-        values["op_hold"] = VDDD
+        values["gain_db"] = -6.0
         with self.assertRaises(measure.MeasureError):
             measure.wake(wave, values)
+
+    def test_largest_electrode_shift_in_both_orders(self):
+        for first, second in ((3e-3, -1e-3), (-1e-3, 3e-3)):
+            wave, values = wake_wave(0.15e-3, 0.05e-3, first_shift=first, second_shift=second)
+            self.assertAlmostEqual(measure.wake(wave, values)["elec_shift_mv"], 3.0, delta=1e-6)
+
+    def test_shift_after_settle_is_not_counted(self):
+        wave, values = wake_wave(0.15e-3, 0.05e-3, first_shift=0.0, second_shift=0.0)
+        late = wave["time"] >= 1.2e-3
+        wave["v(elec)"] = wave["v(elec)"] + 20e-3 * (late & (wave["time"] < 5.0e-3))
+        self.assertAlmostEqual(measure.wake(wave, values)["elec_shift_mv"], 0.0, delta=1e-6)
+
+    def test_wake_up_without_end_of_settle_fails(self):
+        wave, values = wake_wave(0.15e-3, 0.05e-3)
+        wave["v(fast)"] = VDDD * ((wave["time"] >= 0.23e-3) & (wave["time"] < 0.96e-3))
+        with self.assertRaises(measure.MeasureError):
+            measure.wake(wave, values)
+
+
+class Recovery(unittest.TestCase):
+    def test_exit_after_the_end_of_the_pulse(self):
+        time = np.arange(0, 5e-3, STEP)
+        vout = 1.5 + decay(time, 2e-3, 0.2, 0.1e-3)
+        stim_en = logic(time, [1.5e-3], [2e-3])
+        values = {"vddd": VDDD, "watch": 2.5e-3, "vout_settled": 1.5, "gain_db": 20 * math.log10(50.0)}
+        figure = measure.recovery({"time": time, "v(vout)": vout, "v(stim_en)": stim_en}, values)
+        self.assertAlmostEqual(figure["recovery_ms"], 0.1 * math.log(40), delta=0.01)
 
 
 def seq_wave(gain_db_after, pulse_positive=0.5):
@@ -198,12 +228,12 @@ class Files(unittest.TestCase):
                                   env=dict(os.environ, SIGNOFF_DIR=folder))
 
     def test_missing_wave_fails(self):
-        result = self.run_main("wake", None, "watch 3e-3\n")
+        result = self.run_main("seq", None, "vddd 1.2\n")
         self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("wake_ms", result.stdout)
+        self.assertNotIn("tone_err_db", result.stdout)
 
     def test_garbled_wave_fails(self):
-        result = self.run_main("wake", "time v(vout) v(wake)\n0 1.5\n1e-6 1.5 0 7\n", "watch 3e-3\n")
+        result = self.run_main("startup", "time v(en_bias) ib_a\n0 0\n1e-6 0 7e-7 1\n", "vddd 1.2\n")
         self.assertNotEqual(result.returncode, 0)
 
     def test_garbled_value_fails(self):
@@ -212,12 +242,11 @@ class Files(unittest.TestCase):
         self.assertNotIn("ipeak_ua", result.stdout)
 
     def test_missing_value_fails(self):
-        wave, values = wake_wave(0.15e-3, 0.05e-3)
-        text = "time v(vout) v(wake)\n" + "\n".join(
-            f"{t} {v} {w}" for t, v, w in zip(wave["time"], wave["v(vout)"], wave["v(wake)"]))
-        del values["vout_settled"]
-        result = self.run_main("wake", text, "".join(f"{k} {v}\n" for k, v in values.items()))
+        text = "time v(en_bias) ib_a\n" + "\n".join(f"{t:.9g} {1.2 * (t > 10e-6)} {1e-6 * (t > 12e-6)}"
+                                                      for t in np.arange(0, 50e-6, 1e-6))
+        result = self.run_main("startup", text, "window 2e-3\n")
         self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("bias_settle_us", result.stdout)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 module seq_tb;
 
   logic clk = 1'b0, rst_n, wake = 1'b0, stim_req = 1'b0;
-  logic en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready;
+  logic en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready;
   int failures = 0;
 
   seq dut (.*);
@@ -17,25 +17,28 @@ module seq_tb;
   endtask
 
   // Invariants on every cycle out of reset
-  logic en_amp_last, hold_last, dis_last, stim_en_last;
+  logic en_amp_last, init_last, hold_last, dis_last, stim_en_last;
   bit in_reset = 1'b1;
   always @(posedge clk) begin
     #1;
     if (!rst_n) in_reset = 1'b1;
     else if (in_reset) in_reset = 1'b0;
     else begin
-    if ((^{en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready}) === 1'bx)
-      fail($sformatf("unknown output: %b", {en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready}));
+    if ((^{en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready}) === 1'bx)
+      fail($sformatf("unknown output: %b", {en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready}));
     if (en_amp_last && !en_amp && !hold_last) fail("en_amp fell before hold was asserted");
     if (hold_last && !hold && dis_last) fail("hold released in the cycle that dis fell");
     if (stim_en && (en_amp || dis)) fail("stim_en with en_amp or dis");
     if (!stim_en_last && stim_en && !hold_last) fail("stim_en rose without hold");
     if ((en_amp && !en_amp_last || dis && !dis_last) && stim_en_last) fail("en_amp or dis rose with stim_en");
     if (dis && !hold) fail("dis without hold");
+    if (init && (hold || dis || stim_en || !en_amp)) fail("init outside the amplifier's own loop");
+    if (init_last && (hold && !hold_last || dis && !dis_last)) fail("hold or dis rose in the cycle that init fell");
     if (ready != (dut.mode == dut.RECORD)) fail("ready outside RECORD");
     if (!en_bias && (en_amp || fast || dis || stim_en)) fail("block enabled without bias");
     end
     en_amp_last = en_amp;
+    init_last = init;
     hold_last = hold;
     dis_last = dis;
     stim_en_last = stim_en;
@@ -115,15 +118,18 @@ module seq_tb;
 `endif
     #1 rst_n = 1'b0;
     #1;
-    if ((^{en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready}) === 1'bx)
-      fail($sformatf("unknown in reset: %b", {en_bias, en_amp, hold, fast, dis, stim_en, stim_ph, ready}));
-    if ({en_bias, en_amp, hold, fast, dis, stim_en, ready} !== 7'b0010000) fail("reset is not OFF");
+    if ((^{en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready}) === 1'bx)
+      fail($sformatf("unknown in reset: %b", {en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready}));
+    if ({en_bias, en_amp, init, hold, fast, dis, stim_en, ready} !== 8'b00010000) fail("reset is not OFF");
 
     // wake-up order and durations
     reset();
     wake = 1'b1;
     expect_length("BIAS", 5);
-    if (dut.mode != dut.RESTORE) fail("BIAS not followed by RESTORE");
+    if (dut.mode != dut.INIT) fail("BIAS not followed by INIT");
+    expect_length("INIT", 15);
+    expect_length("INIT_END", 1);
+    if (dut.mode != dut.RESTORE) fail("INIT_END not followed by RESTORE");
     expect_length("RESTORE", 30);
     expect_length("RESTORE_END", 1);
     expect_length("SETTLE", 20);
@@ -146,7 +152,7 @@ module seq_tb;
     cycles(5);
     if (dut.mode != dut.OFF) fail("pulse request in OFF left OFF");
     wake = 1'b1;
-    wait_mode("RESTORE", 20);
+    wait_mode("RESTORE", 40);
     pulse_request();
     wait_mode("RECORD", 200);
     cycles(60);
@@ -154,6 +160,8 @@ module seq_tb;
 
     // wake falling in every mode
     wake_falls_in("BIAS", 0);
+    wake_falls_in("INIT", 0);
+    wake_falls_in("INIT_END", 0);
     wake_falls_in("RESTORE", 0);
     wake_falls_in("RESTORE_END", 0);
     wake_falls_in("SETTLE", 0);

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Runs a testbench that needs the channel's RECORD operating point, which Newton cannot find alone.
+
+A settling run of the same circuit, corner and sample writes its node voltages with wrnodev, and the
+testbench reads them back as .nodeset lines. A testbench that includes one of the *_mode.sp control sets
+is settled first, from INIT through the rest of the wake-up (wakeup.sp) and then into its own mode. A
+testbench that includes the sequencer is a transient that ends in RECORD and is itself the settling run,
+and a RECORD operating point then gives its settled output and gain. Either way the operating point must
+come from plain Newton."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+GROUPS = {"stab": ("stab_preamp", "stab_init", "stab_discharge", "stab_stim")}
+MAX_OFFSET_V = 0.05
+FALLBACKS = ("gmin stepping", "source stepping", "transient op")
+FAILURES = ("timestep too small", "error", "fatal", "singular matrix", "no convergence", "unable to open",
+            "mismatched")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
+INITIAL = re.compile(r"^\.ic\s.*$\n?", re.M | re.I)
+CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$\n?", re.M | re.S | re.I)
+
+CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim_ph")
+MODE_START = ("800u", "800.001u")
+SOURCE = re.compile(r"^Vc_(\w+)\s+c_\w+\s+0\s+(.*)$", re.M)
+
+SETTLE_CONTROL = """.control
+set num_threads=1
+tran 1u 1m
+wrnodev {nodes}
+.endc
+"""
+
+RECORD_CONTROL = """.control
+set num_threads=1
+op
+let offset = v(vout) - v(vref)
+let vout_settled = v(vout)
+echo "vout_minus_vref_v = $&offset"
+echo "vout_settled = $&vout_settled"
+ac lin 1 1k 1k
+let gain = vm(vout)
+echo "gain = $&gain"
+.endc
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def body(path):
+    """The deck without its title line and .end, with every include made absolute."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()[1:]
+    folder = os.path.dirname(os.path.abspath(path))
+    text = "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
+    return INCLUDE.sub(lambda found: ".include " + os.path.normpath(os.path.join(folder, found.group(1))), text)
+
+
+def inline(text):
+    """The project's own included files written out in place, with $ROOT set, as signoff does for a deck."""
+    def expand(found):
+        path = found.group(1)
+        if not path.startswith(ROOT + os.sep):
+            return found.group(0)
+        with open(path) as handle:
+            return inline(INCLUDE.sub(lambda inner: ".include " + os.path.normpath(
+                os.path.join(os.path.dirname(path), inner.group(1))), handle.read()))
+    return INCLUDE.sub(expand, text).replace("$ROOT", ROOT)
+
+
+def included(text):
+    return [os.path.basename(name) for name in INCLUDE.findall(text)]
+
+
+def swap(text, old, new):
+    pattern = re.compile(r"^\.include\s+\S*/" + re.escape(old) + r"\s*$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"the deck does not include {old} exactly once")
+    return pattern.sub(".include " + os.path.join(BENCHES, new), text)
+
+
+def with_control(text, control):
+    """The deck's circuit with its own analyses, also those of included files, replaced."""
+    return CONTROL.sub("", inline(text)) + control
+
+
+def without_initial_conditions(text):
+    """An operating point holds every .ic node at its value, so a start-up's .ic lines must go."""
+    return INITIAL.sub("", inline(text))
+
+
+def run(folder, name, title, text):
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(f"* {title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
+        handle.write(inline(text))
+        handle.write(".end\n")
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    lowered = output.lower()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    for failure in FAILURES:
+        if failure in lowered:
+            raise BenchError(f"'{failure}' in {log}")
+    return output, log
+
+
+def nodesets(folder, nodes):
+    """wrnodev's .ic lines as .nodeset lines, which .op, .ac and .noise respect."""
+    path = os.path.join(folder, nodes)
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.startswith(".ic ")]
+    if not lines:
+        raise BenchError(f"no node voltages in {path}")
+    target = os.path.splitext(path)[0] + "_nodeset.sp"
+    with open(target, "w") as handle:
+        handle.write("\n".join(".nodeset" + line[3:] for line in lines) + "\n")
+    return ".include " + target + "\n"
+
+
+def figures_of(output, log):
+    figures = {name: float(value) for name, value in FIGURE.findall(output)}
+    if not any(name.endswith("_minus_vref_v") or name.endswith("_minus_vstp_v") for name in figures):
+        raise BenchError(f"no operating point printed in {log}")
+    return figures
+
+
+def newton_point(output, log):
+    """The operating point must come from plain Newton and lie in the preamplifier's linear range."""
+    lowered = output.lower()
+    for fallback in FALLBACKS:
+        if fallback in lowered:
+            raise BenchError(f"the operating point needed {fallback}, see {log}")
+    figures = figures_of(output, log)
+    for name, value in figures.items():
+        if name.endswith("_minus_vref_v") and not abs(value) < MAX_OFFSET_V:
+            raise BenchError(f"{name} = {value:.4g} V is more than {MAX_OFFSET_V} V from VREF, see {log}")
+    return figures
+
+
+def settling_controls(folder, mode):
+    """The controls of wakeup.sp from INIT into RECORD, then the deck's own mode from 800 us on."""
+    with open(os.path.join(BENCHES, "wakeup.sp")) as handle:
+        wakeup = dict(SOURCE.findall(handle.read()))
+    with open(os.path.join(BENCHES, mode)) as handle:
+        held = dict(SOURCE.findall(handle.read()))
+    lines = [f"* wake-up, then the controls of {mode}"]
+    for name in CONTROLS:
+        points = wakeup.get(name, "PWL(0 0)")
+        if points == "{vddd}":
+            points = "PWL(0 {vddd})"
+        if not points.startswith("PWL(") or held.get(name, "{vddd}") != "{vddd}":
+            raise BenchError(f"cannot read the control {name} of wakeup.sp or {mode}")
+        level = "{vddd}" if name in held else "0"
+        last = points[4:-1].split()[-1]
+        lines.append(f"Vc_{name} c_{name} 0 {points[:-1]} {MODE_START[0]} {last} {MODE_START[1]} {level})")
+        lines.append(f"Rc_{name} c_{name} {name} 2k")
+    path = os.path.join(folder, "settling_controls.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def settle_first(bench, folder, text):
+    modes = [name for name in included(text) if name.endswith("_mode.sp")]
+    if len(modes) != 1:
+        raise BenchError(f"{bench}: expected one *_mode.sp control set, found {modes}")
+    settling = re.sub(r"^\.include\s+\S*/" + re.escape(modes[0]) + r"\s*$", ".include "
+                      + settling_controls(folder, modes[0]), text, flags=re.M)
+    nodes = bench + "_nodes.txt"
+    run(folder, bench + "_settle", f"{bench}: settling run through the wake-up",
+        with_control(settling, SETTLE_CONTROL.format(nodes=nodes)))
+    output, log = run(folder, bench, f"{bench} from the settled operating point", text + nodesets(folder, nodes))
+    return newton_point(output, log)
+
+
+def transient_first(bench, folder, text):
+    run(folder, bench, bench, text)
+    point = without_initial_conditions(swap(text, "sequencer.sp", "record_mode.sp"))
+    output, log = run(folder, "record", f"{bench}: RECORD operating point", with_control(point, RECORD_CONTROL)
+                      + nodesets(folder, "nodes.txt"))
+    point = newton_point(output, log)
+    if not point.get("gain", 0) > 1:
+        raise BenchError(f"no plausible gain in {log}")
+    values = measure.read_values(os.path.join(folder, "values.txt"))
+    values.update(vout_settled=point["vout_settled"], gain_db=20 * math.log10(point["gain"]))
+    wave = measure.read_wave(os.path.join(folder, "wave.txt"))
+    figures = getattr(measure, bench)(wave, values)
+    figures.update(vout_minus_vref_v=point["vout_minus_vref_v"], gain_db=values["gain_db"])
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(f"usage: {argv[0]} BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set")
+        figures = {}
+        for deck in GROUPS.get(bench, (bench,)):
+            text = body(os.path.join(BENCHES, deck + ".sp"))
+            found = (transient_first if "sequencer.sp" in included(text) else settle_first)(deck, folder, text)
+            if deck != bench:
+                # each deck of a group reports under its own prefix, so that no figure is overwritten
+                prefix = deck.split("_", 1)[1] + "_"
+                found = {name: value for name, value in found.items() if name.startswith(prefix)}
+            figures.update(found)
+    except (BenchError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

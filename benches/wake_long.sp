@@ -1,0 +1,31 @@
+* wake_long: wake-up from a cold channel with vx at the VDD rail, and again after 20 ms of power-down
+.include board.sp
+.include supplies.sp
+.include sequencer.sp
+.include ../circuits/channel.sp
+
+Vsig esrc bath DC 0.1 AC 1
+XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp init hold fast dis stim_en stim_ph channel
+
+* vx at the VDD rail
+.param vx_start={vdd}
+.include cold_vx.sp
+
+* first wake 0.2 ms after reset, held 3 ms, low for 20 ms, second wake watched 3 ms
+Vwake wake 0 PWL(0 0 0.2m 0 0.200001m {vddd} 3.2m {vddd} 3.200001m 0 23.2m 0 23.200001m {vddd})
+Vstim stim_req 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+* A first step of 10 ns: with a larger one the uic start stalls, because d_cosim tightens trtol.
+tran 10n 26.25m 0 1u uic
+wrnodev nodes.txt
+echo "watch 3e-3" > values.txt
+let vddd_level = v(vddd)[length(v(vddd)) - 1]
+echo "vddd $&vddd_level" >> values.txt
+wrdata wave.txt v(vout) v(wake) v(elec) v(bath) v(en_bias) v(fast)
+.endc
+.end

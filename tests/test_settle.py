@@ -1,0 +1,105 @@
+"""Known answers for the settling runs' node sets, controls and operating-point checks."""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import settle  # noqa: E402
+
+GOOD = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+vout_minus_vref_v = -4.3e-03
+gain_db             =  3.395499e+01
+"""
+
+
+class NodeSets(unittest.TestCase):
+    def test_ic_lines_become_nodesets(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "nodes.txt"), "w") as handle:
+                handle.write("* Intermediate Transient Solution\n.ic v(vout) = 1.49568\n.ic v(xch.xpre.vx) = 1.5\n")
+            line = settle.nodesets(folder, "nodes.txt")
+            with open(line.split()[1]) as handle:
+                text = handle.read()
+        self.assertEqual(text, ".nodeset v(vout) = 1.49568\n.nodeset v(xch.xpre.vx) = 1.5\n")
+
+    def test_empty_node_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "nodes.txt"), "w") as handle:
+                handle.write("* Intermediate Transient Solution\n")
+            with self.assertRaises(settle.BenchError):
+                settle.nodesets(folder, "nodes.txt")
+
+    def test_missing_node_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                settle.nodesets(folder, "nodes.txt")
+
+
+class NewtonPoint(unittest.TestCase):
+    def test_plain_newton_gives_the_figures(self):
+        figures = settle.newton_point(GOOD, "log")
+        self.assertAlmostEqual(figures["vout_minus_vref_v"], -4.3e-3)
+        self.assertAlmostEqual(figures["gain_db"], 33.95499)
+
+    def test_every_fallback_fails(self):
+        for note in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                     "Note: Transient op started"):
+            with self.assertRaises(settle.BenchError):
+                settle.newton_point(note + "\n" + GOOD, "log")
+
+    def test_point_off_vref_fails_in_both_signs(self):
+        for offset in ("0.051", "-0.051"):
+            with self.assertRaises(settle.BenchError):
+                settle.newton_point(GOOD.replace("-4.3e-03", offset), "log")
+
+    def test_point_just_inside_passes(self):
+        self.assertIn("gain_db", settle.newton_point(GOOD.replace("-4.3e-03", "0.049"), "log"))
+
+    def test_missing_point_fails(self):
+        with self.assertRaises(settle.BenchError):
+            settle.newton_point("gain_db = 34\n", "log")
+
+
+class Controls(unittest.TestCase):
+    def test_mode_follows_the_wake_up(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(settle.settling_controls(folder, "stim_mode.sp")) as handle:
+                lines = {line.split()[0]: line for line in handle if line.startswith("Vc_")}
+        # en_bias stays high, en_amp falls, stim_en rises, all at 800 us
+        self.assertTrue(lines["Vc_en_bias"].rstrip().endswith("800u {vddd} 800.001u {vddd})"))
+        self.assertTrue(lines["Vc_en_amp"].rstrip().endswith("800u {vddd} 800.001u 0)"))
+        self.assertTrue(lines["Vc_stim_en"].rstrip().endswith("PWL(0 0 800u 0 800.001u {vddd})"))
+        self.assertEqual(len(lines), len(settle.CONTROLS))
+
+
+class Swap(unittest.TestCase):
+    def test_include_swapped_once(self):
+        text = ".include /a/benches/record_mode.sp\nR1 a b 1\n"
+        swapped = settle.swap(text, "record_mode.sp", "wakeup.sp")
+        self.assertIn(os.path.join(settle.BENCHES, "wakeup.sp"), swapped)
+        self.assertNotIn("record_mode.sp", swapped)
+
+    def test_missing_include_fails(self):
+        with self.assertRaises(settle.BenchError):
+            settle.swap("R1 a b 1\n", "record_mode.sp", "wakeup.sp")
+
+
+class Main(unittest.TestCase):
+    def test_missing_header_fails(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        with tempfile.TemporaryDirectory() as folder:
+            environment["SIGNOFF_DIR"] = folder
+            saved = dict(os.environ)
+            os.environ.clear()
+            os.environ.update(environment)
+            try:
+                self.assertEqual(settle.main(["settle.py", "ac"]), 1)
+            finally:
+                os.environ.clear()
+                os.environ.update(saved)
+
+
+if __name__ == "__main__":
+    unittest.main()
