@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test setup sim check unit signoff wake-long clean
+.PHONY: all rtl rtl-test setup sim check unit signoff layout wake-long crossings clean
 
 all: rtl
 
@@ -38,18 +38,29 @@ rtl-test: $(BUILD)/rtl/seq_tb.vvp
 	verilator --lint-only -Wall rtl/seq.sv
 
 # seq testbench at typical, and its plot
-sim: setup rtl
+sim: setup rtl layout
 	signoff sim signoff/channel.toml seq --corner tt --samples 0
 	$(PYTHON) doc/plot_seq.py $(BUILD)/signoff/channel.sim.seq/spec/seq/tt/wave.txt doc/plots/seq_tt.png
 
 # wake-up with vx at the VDD rail and 20 ms in OFF, at each corner (about 3 minutes each)
-wake-long: setup rtl
+wake-long: setup rtl layout
 	for corner in tt slow fast; do signoff sim benches/long.toml wake_long --corner $$corner --samples 0 --out $(BUILD)/long/$$corner; done
+
+# each block's shortest testbench at the crossings of the ranges that the corners leave out
+CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs
+crossings: setup rtl layout
+	for corner in $(CROSSINGS); do for bench in ac noise stab stim startup supply; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$$corner/$$bench; \
+	done; done
+
+# preamplifier core layout, with its picture for the docs
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/preamp.py
 
 unit: setup rtl-test
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: unit signoff

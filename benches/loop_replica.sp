@@ -1,6 +1,12 @@
 * recording path of the channel with its two loops brought out, for the stab testbenches
 * The blocks and wiring follow circuits/channel.sp and circuits/preamp.sp. ota_fc's output (fc_out) and
 * the discharge amplifier's output (dis_out) are pins, so that a probe can sit between each and its load.
+* The drawn core has no such probe point, so the replica is built from the core's schematic blocks, and
+* carries the wiring capacitance that the core's extraction gives on vx (283 fF) as wire loads.
+.include ../circuits/ota_fc.sp
+.include ../circuits/ota_fb.sp
+.include ../circuits/cap_array.sp
+
 .subckt loop_replica elec vout vx vref iref vdd vddd vss en_bias en_amp init hold fast dis fc_out dis_out
 
 * level shifters
@@ -19,7 +25,8 @@ Xfc vref vx fc_out vdd vss ib_fc en_amp_h en_amp_hn ota_fc
 Xfb vout vref vx vdd vss ib_fb en_bias_h en_bias_hn hold_h hold_hn fast_h fast_hn ota_fb
 Xcap elec vx vout vss cap_array
 XMinit vout init_hn vx vref sg13_hv_pmos w=0.3u l=0.4u ng=1
-XCw_vx vx vss cparasitic c=10f
+XCw_vx vx vss cparasitic c=190f
+XCw_vx_elec vx elec cparasitic c=90f
 XCw_vout vout vss cparasitic c=10f
 XCw_elec elec vss cparasitic c=60f
 

@@ -20,10 +20,10 @@ import measure  # noqa: E402
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 GROUPS = {"stab": ("stab_preamp", "stab_init", "stab_discharge", "stab_stim")}
+SETTLED = ("wake", "wake_long", "recovery")
 MAX_OFFSET_V = 0.05
-FALLBACKS = ("gmin stepping", "source stepping", "transient op")
-FAILURES = ("timestep too small", "error", "fatal", "singular matrix", "no convergence", "unable to open",
-            "mismatched")
+FALLBACKS = ("singular matrix", "gmin stepping", "source stepping", "transient op")
+FAILURES = ("timestep too small", "error", "fatal", "no convergence", "unable to open", "mismatched")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 INITIAL = re.compile(r"^\.ic\s.*$\n?", re.M | re.I)
@@ -32,6 +32,13 @@ CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$\n?", re.M | re.S | re.I)
 CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim_ph")
 MODE_START = ("800u", "800.001u")
 SOURCE = re.compile(r"^Vc_(\w+)\s+c_\w+\s+0\s+(.*)$", re.M)
+
+SEED_CONTROL = """.control
+set num_threads=1
+tran 1u 100u
+wrnodev {nodes}
+.endc
+"""
 
 SETTLE_CONTROL = """.control
 set num_threads=1
@@ -100,7 +107,10 @@ def without_initial_conditions(text):
     return INITIAL.sub("", inline(text))
 
 
-def run(folder, name, title, text):
+def run(folder, name, title, text, newton=True):
+    """One ngspice run in the run folder. Unless newton is false, its operating point must come from
+    plain Newton: the fallbacks leave conductances of about 1 pS on every node, which put picoamperes
+    into vx for the whole transient."""
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(f"* {title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
@@ -111,13 +121,17 @@ def run(folder, name, title, text):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()
-    lowered = output.lower()
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    for failure in FAILURES:
+    check_log(output, log, newton)
+    return output, log
+
+
+def check_log(output, log, newton):
+    lowered = output.lower()
+    for failure in FAILURES + (FALLBACKS if newton else ()):
         if failure in lowered:
             raise BenchError(f"'{failure}' in {log}")
-    return output, log
 
 
 def nodesets(folder, nodes):
@@ -141,11 +155,7 @@ def figures_of(output, log):
 
 
 def newton_point(output, log):
-    """The operating point must come from plain Newton and lie in the preamplifier's linear range."""
-    lowered = output.lower()
-    for fallback in FALLBACKS:
-        if fallback in lowered:
-            raise BenchError(f"the operating point needed {fallback}, see {log}")
+    """The operating point must lie in the preamplifier's linear range (run has checked for Newton)."""
     figures = figures_of(output, log)
     for name, value in figures.items():
         if name.endswith("_minus_vref_v") and not abs(value) < MAX_OFFSET_V:
@@ -176,12 +186,23 @@ def settling_controls(folder, mode):
     return path
 
 
+def seeded(bench, folder, text, controls):
+    """The deck with node sets for its first operating point, which is in INIT, from a run held in INIT.
+    That run's own operating point may need ngspice's fallbacks, but 100 us in INIT, where every node is
+    defined, brings its nodes close enough for plain Newton."""
+    seed = without_initial_conditions(swap(text, controls, "init_mode.sp"))
+    nodes = bench + "_init_nodes.txt"
+    run(folder, bench + "_init", f"{bench}: held in INIT", with_control(seed, SEED_CONTROL.format(nodes=nodes)),
+        newton=False)
+    return text + nodesets(folder, nodes)
+
+
 def settle_first(bench, folder, text):
     modes = [name for name in included(text) if name.endswith("_mode.sp")]
     if len(modes) != 1:
         raise BenchError(f"{bench}: expected one *_mode.sp control set, found {modes}")
-    settling = re.sub(r"^\.include\s+\S*/" + re.escape(modes[0]) + r"\s*$", ".include "
-                      + settling_controls(folder, modes[0]), text, flags=re.M)
+    controls = settling_controls(folder, modes[0])
+    settling = seeded(bench, folder, swap(text, modes[0], controls), os.path.basename(controls))
     nodes = bench + "_nodes.txt"
     run(folder, bench + "_settle", f"{bench}: settling run through the wake-up",
         with_control(settling, SETTLE_CONTROL.format(nodes=nodes)))
@@ -190,18 +211,29 @@ def settle_first(bench, folder, text):
 
 
 def transient_first(bench, folder, text):
-    run(folder, bench, bench, text)
-    point = without_initial_conditions(swap(text, "sequencer.sp", "record_mode.sp"))
-    output, log = run(folder, "record", f"{bench}: RECORD operating point", with_control(point, RECORD_CONTROL)
-                      + nodesets(folder, "nodes.txt"))
-    point = newton_point(output, log)
-    if not point.get("gain", 0) > 1:
-        raise BenchError(f"no plausible gain in {log}")
-    values = measure.read_values(os.path.join(folder, "values.txt"))
-    values.update(vout_settled=point["vout_settled"], gain_db=20 * math.log10(point["gain"]))
-    wave = measure.read_wave(os.path.join(folder, "wave.txt"))
-    figures = getattr(measure, bench)(wave, values)
-    figures.update(vout_minus_vref_v=point["vout_minus_vref_v"], gain_db=values["gain_db"])
+    """A transient driven by the sequencer. It starts cold with uic, or in INIT from seeded node sets.
+    Where its figure is measured against the settled output, a RECORD operating point from its last
+    node voltages gives that value and the gain."""
+    if not re.search(r"^tran\s.*\buic\s*$", text, re.M | re.I):
+        text = seeded(bench, folder, text, "sequencer.sp")
+    output, log = run(folder, bench, bench, text)
+    figures = {name: float(value) for name, value in FIGURE.findall(output)}
+    values = {}
+    if bench in SETTLED:
+        deck = without_initial_conditions(swap(text, "sequencer.sp", "record_mode.sp"))
+        deck = re.sub(r"^\.include\s+\S*_nodeset\.sp\s*$\n?", "", deck, flags=re.M)
+        output, log = run(folder, "record", f"{bench}: RECORD operating point",
+                          with_control(deck, RECORD_CONTROL) + nodesets(folder, "nodes.txt"))
+        point = newton_point(output, log)
+        if not point.get("gain", 0) > 1:
+            raise BenchError(f"no plausible gain in {log}")
+        values = {"vout_settled": point["vout_settled"], "gain_db": 20 * math.log10(point["gain"])}
+        figures.update(vout_minus_vref_v=point["vout_minus_vref_v"], gain_db=values["gain_db"])
+    if hasattr(measure, bench):
+        values.update(measure.read_values(os.path.join(folder, "values.txt")))
+        figures.update(getattr(measure, bench)(measure.read_wave(os.path.join(folder, "wave.txt")), values))
+    if not figures:
+        raise BenchError(f"no figures from {log}")
     return figures
 
 

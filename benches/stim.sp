@@ -31,19 +31,19 @@ Rc_dis 0 dis 2k
 .control
 set num_threads=1
 option numdgt=9
-tran 0.1u 650u
+tran 0.1u 650u 0 1u
 meas tran high max i(vpin_elec) from=60u to=640u
 meas tran low min i(vpin_elec) from=60u to=640u
 echo "ielec_electrode_high $&high" > values.txt
 echo "ielec_electrode_low $&low" >> values.txt
 alter rshunt = 1k
-tran 0.1u 650u
+tran 0.1u 650u 0 1u
 meas tran high max i(vpin_elec) from=60u to=640u
 meas tran low min i(vpin_elec) from=60u to=640u
 echo "ielec_1k_high $&high" >> values.txt
 echo "ielec_1k_low $&low" >> values.txt
 alter rshunt = 100
-tran 0.1u 650u
+tran 0.1u 650u 0 1u
 meas tran high max i(vpin_elec) from=60u to=640u
 meas tran low min i(vpin_elec) from=60u to=640u
 echo "ielec_100_high $&high" >> values.txt

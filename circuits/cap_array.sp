@@ -4,7 +4,8 @@
 
 * The bottom plates face vx. Each cap_cmim has a 55 mohm resistor in series with its top plate, and
 * on vx, where ota_fb resolves a few femtoamperes, its 18 S leave the operating point without a
-* solution in ngspice. The layout must therefore shield vx's bottom plates from the substrate.
+* solution in ngspice. In the layout a Metal1 sheet on vss shields vx's bottom plates from the
+* substrate, and the extraction gives their capacitance.
 
 * CI, 50 units
 XCi1 elec vx cap_cmim w=10u l=10u
@@ -60,8 +61,5 @@ XCi50 elec vx cap_cmim w=10u l=10u
 
 * CF, 1 unit
 XCf vout vx cap_cmim w=10u l=10u
-
-* bottom plates to substrate, 3 fF a unit
-XCbot_vx vx vss cparasitic c=153f
 
 .ends cap_array

@@ -81,11 +81,4 @@ xsplit_out split split out vss sg13_hv_nmos w=0.8u l=3.2u ng=1      $ one unit, 
 * splitter's gates over the corners, where a cap_cmim did not.
 xlag vss diode_p vss vss sg13_hv_nmos w=63u l=10u ng=7               $ 630 um2 of gate, set by the tt handover charge
 
-* wire loads
-xwire_gate gate vss cparasitic c=2f
-xwire_sink diode_p vss cparasitic c=5f
-xwire_source diode_n vss cparasitic c=5f
-xwire_split split vss cparasitic c=2f
-xwire_pmos source_diode vss cparasitic c=2f
-
 .ends ota_fb

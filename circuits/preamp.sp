@@ -15,9 +15,4 @@ Xcap elec vx vout vss cap_array
 * bias in RECORD and in OFF. Minimum size, because its channel charge lands on vx at release.
 XMinit vout init_n vx vref sg13_hv_pmos w=0.3u l=0.4u ng=1
 
-* wire loads
-XCw_vx vx vss cparasitic c=10f
-XCw_vout vout vss cparasitic c=10f
-XCw_elec elec vss cparasitic c=10f
-
 .ends preamp

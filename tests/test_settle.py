@@ -47,7 +47,15 @@ class NewtonPoint(unittest.TestCase):
         for note in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
                      "Note: Transient op started"):
             with self.assertRaises(settle.BenchError):
-                settle.newton_point(note + "\n" + GOOD, "log")
+                settle.check_log(note + "\n" + GOOD, "log", newton=True)
+
+    def test_fallback_allowed_where_asked(self):
+        settle.check_log("Note: Transient op started\n" + GOOD, "log", newton=False)
+
+    def test_stalled_run_fails_either_way(self):
+        for newton in (True, False):
+            with self.assertRaises(settle.BenchError):
+                settle.check_log("doAnalyses: TRAN:  Timestep too small\n", "log", newton)
 
     def test_point_off_vref_fails_in_both_signs(self):
         for offset in ("0.051", "-0.051"):
