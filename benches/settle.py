@@ -210,10 +210,55 @@ def settle_first(bench, folder, text):
     return newton_point(output, log)
 
 
+def subcircuits(netlist):
+    """Each subcircuit of a netlist file as its ports and its instances (name, nets, subcircuit)."""
+    with open(netlist) as handle:
+        lines = re.sub(r"\n\+", " ", handle.read().lower()).splitlines()
+    found, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            current = found.setdefault(fields[1], ([field for field in fields[2:] if "=" not in field], []))
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            current[1].append((fields[0], nodes[:-1], nodes[-1]))
+    return found
+
+
+def electrode_side_nodes(netlist, top="preamp", path="xch.xpre"):
+    """Inner nodes of the cap_cmim units from elec to vx in the core, schematic or extracted. Each unit's
+    series resistor leaves one inner node on the electrode's side, which a cold start with uic must set
+    to the electrode's voltage too, or the unit starts discharged."""
+    cells = subcircuits(netlist)
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} in {netlist}")
+    found = []
+
+    def walk(cell, prefix, nets):
+        for name, nodes, kind in cells[cell][1]:
+            mapped = [nets.get(node, prefix + "." + node) for node in nodes]
+            if kind == "cap_cmim" and mapped == ["elec", "vx"]:
+                found.append(f"{prefix}.{name}.1")
+            elif kind in cells:
+                walk(kind, f"{prefix}.{name}", dict(zip(cells[kind][0], mapped)))
+
+    walk(top, path, {"elec": "elec", "vx": "vx"})
+    if not found:
+        raise BenchError(f"no cap_cmim from elec to vx under {top} in {netlist}")
+    return found
+
+
 def transient_first(bench, folder, text):
     """A transient driven by the sequencer. It starts cold with uic, or in INIT from seeded node sets.
     Where its figure is measured against the settled output, a RECORD operating point from its last
     node voltages gives that value and the gain."""
+    if "cold_vx.sp" in included(text):
+        nodes = electrode_side_nodes(os.environ["SIGNOFF_NETLIST"])
+        text += "".join(f".ic v({node})={{vref+0.1}}\n" for node in nodes)
     if not re.search(r"^tran\s.*\buic\s*$", text, re.M | re.I):
         text = seeded(bench, folder, text, "sequencer.sp")
     output, log = run(folder, bench, bench, text)

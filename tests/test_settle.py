@@ -94,6 +94,47 @@ class Swap(unittest.TestCase):
             settle.swap("R1 a b 1\n", "record_mode.sp", "wakeup.sp")
 
 
+SCHEMATIC = """.subckt cap_array elec vx vout vss
+XCi1 elec vx cap_cmim w=10u l=10u
+XCi2 elec vx cap_cmim w=10u l=10u
+XCf vout vx cap_cmim w=10u l=10u
+.ends cap_array
+.subckt preamp elec vout vref vdd vss
+Xcap elec vx vout vss cap_array
+XMinit vout init_n vx vref sg13_hv_pmos w=0.3u l=0.4u
+.ends preamp
+"""
+
+EXTRACTED = """.subckt preamp elec vout vref vdd vss
+X0 vss vss cap_cmim l=10u w=10u
+X2 elec vx cap_cmim l=10u w=10u
+X3 vout vx cap_cmim l=10u w=10u
+X7 vx elec cap_cmim l=10u w=10u
+X12 elec
++ vx cap_cmim l=10u w=10u
+.ends preamp
+"""
+
+
+class ElectrodeSide(unittest.TestCase):
+    def nodes(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cells.spice")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return settle.electrode_side_nodes(path)
+
+    def test_schematic_units_through_the_array(self):
+        self.assertEqual(self.nodes(SCHEMATIC), ["xch.xpre.xcap.xci1.1", "xch.xpre.xcap.xci2.1"])
+
+    def test_extracted_units_and_no_reversed_or_feedback_unit(self):
+        self.assertEqual(self.nodes(EXTRACTED), ["xch.xpre.x2.1", "xch.xpre.x12.1"])
+
+    def test_core_without_units_fails(self):
+        with self.assertRaises(settle.BenchError):
+            self.nodes(".subckt preamp elec vout\nR1 elec vout 1k\n.ends preamp\n")
+
+
 class Main(unittest.TestCase):
     def test_missing_header_fails(self):
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
