@@ -5,8 +5,9 @@
 XMSW iref en ref_c vss sg13_hv_nmos w=4u l=0.45u       ; pin switch, millivolts at 1 uA
 * With the stack's two gate voltages at ref_c (2.0 V at ss and 0 C) the NMOS alone is barely on at
 * VDD = 3.0 V, and ref_c then follows VDD, which cost 45 dB of supply rejection. The PMOS half carries
-* the current there, and is long so that it leaks picoamperes in OFF with the pin clamped above VDD.
-XMSWP iref en_n ref_c vdd sg13_hv_pmos w=2u l=2u
+* the current there. Its well sits on the pin, because in OFF the pin floats up to the platform's clamp
+* above VDD, where a well on VDD would be a forward-biased diode. Long, for picoamperes in OFF.
+XMSWP iref en_n ref_c iref sg13_hv_pmos w=2u l=6u
 XMCI ref_c ref_c ref_m vss sg13_hv_nmos w=4u l=10u     ; cascode diode
 XMI ref_m ref_m vss vss sg13_hv_nmos w=4u l=10u        ; unit, 40 um2 and Vov near 0.2 V for about 1% matching
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each
-finding below is a failing case that the plan had, the fix that the design carries, and the test or run
-that shows the fix. A finding whose fix is not built yet says so, and its case stands in the pending list
-(signoff/pending) until it is.
+The plan was reviewed before any circuit was designed, the first transistor cut was reviewed against the
+plan, and the review of its landing changed the plan (findings 9 to 14). Each finding below is a failing
+case, the fix that the design carries, and the test or run that shows the fix. A finding whose fix is not
+built yet says so, and its case stands in the pending list (signoff/pending) until it is.
 
 First review
 ------------
@@ -93,10 +93,11 @@ Second review
        and RESTORE can move the electrode by at most 1 V (10 uA for 300 us into 3 nF), so after a long
        power-down the preamplifier may still be clipped when RECORD starts.
      - high
-     - Not built yet. A path of about 50 nA from VOUT to vx that restores vx before dis is asserted, and a
-       wake testbench that starts with vx at each rail. The wake testbench shows the same mechanism after a
-       cold start (design note "Cold start moves the electrode away from its rest voltage").
-     - pending (long_power_down)
+     - INIT starts every wake-up and brings vx to its RECORD charge with the electrode undriven, so a long
+       power-down moves the electrode by only CI / (CI + Ce) of vx's drift, about 2.5 mV per volt (finding
+       10 below).
+     - wake, which starts with vx at the ground rail; make wake-long, with vx at the VDD rail and 20 ms
+       in OFF (doc/wake_long.md)
    * - 2
      - VOUT ends DISCHARGE at VREF plus discharge_amp's offset and RECORD at VREF plus ota_fb's offset. The
        difference, divided by the gain, stays on the electrode as a new held voltage, so each pulse and
@@ -114,18 +115,16 @@ Second review
        current out of ELEC is measured. With it a spike of 114 to 126 uA showed when stim_en fell, which slow
        local enables inside the buffer brought down to 81 to 85 uA at the three corners.
      - stim_limit, and the planted fault stim_mirror_ratio (output mirrors of 16 units), which gives 160 to
-       200 uA but cannot be judged while some mismatch samples of the row find no operating point
+       200 uA
    * - 4
      - When fast falls, ota_fb's mirror gates move by about n UT ln(400) and their discharge is copied into
        vx. With 10 fF of gate capacitance that is 2 fC, or 20 mV at VOUT against a 5 mV band.
      - high
-     - A 31 fF cap_cmim on ota_fb's source-side diode returns the same charge on the source side as the
-       sink side gives back. In the preamplifier alone the step after the handover fell from +6.8 mV to
-       +0.2 mV at tt and -2.2 mV at the slow corner with an earlier array, and is +1.3 mV at tt with the
-       present one. At the fast corner a 10 mV offset change from leakage
-       remains (design note "Charge at the fast-to-normal handover of ota_fb").
-     - preamplifier transients outside CI; wake and recovery, which are still open (design note "No
-       operating point for the whole channel in RECORD")
+     - A balancing capacitance on ota_fb's sink-side diode returns the charge that the other side gives
+       back. It is now an NMOS gate, which tracks the corners as the rebuilt ota_fb's splitter does
+       (finding 11 below).
+     - wake and recovery at every corner; the handover steps in the design note "Offset and charge at the
+       fast-to-normal handover of ota_fb"
    * - 5
      - The sequencer had no defined power-down request. A wake level that falls during a pulse could leave
        Ce charged by up to 0.6 V through OFF.
@@ -133,3 +132,66 @@ Second review
      - wake is a level. A started wake-up or pulse always runs through SETTLE, so a pulse is followed by
        DISCHARGE and SETTLE before OFF. The clock must run for 1.24 ms after wake falls.
      - tests/rtl/seq_tb.sv, which drops wake in every mode
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - ac, noise, psrr, stab, wake and recovery at every corner: Newton, gmin and source stepping found no
+       RECORD point, and the transient fallback left VOUT at a rail, so 13 of the 20 transistor rows had
+       no figure.
+     - high
+     - benches/settle.py settles the same netlist and seed from INIT through the wake-up, writes its node
+       voltages with wrnodev and reads them back as node sets. Every run whose waveform or point is used
+       must converge by plain Newton (a short run held in INIT seeds the first point), and the RECORD point
+       must lie within 50 mV of VREF. Each testbench prints the VOUT - VREF that it used.
+     - a figure for every transistor row at tt, slow and fast in CI; tests/test_settle.py
+   * - 10
+     - First wake-up at tt: vx started 0.17 V off, RESTORE moved ELEC by 0.22 V, and VOUT drifted by
+       about 10 mV/ms as the electrode relaxed.
+     - high
+     - INIT starts every wake-up. A PMOS switch across CF (well on VREF, minimum size), closed by the new
+       control init through an eighth level shifter, makes ota_fc a follower and sets vx with the
+       electrode undriven.
+     - wake, which starts cold with vx at the ground rail and prints elec_shift_mv; init_pm_deg in the
+       stab log; make wake-long (vx at the VDD rail, 20 ms in OFF)
+   * - 11
+     - Fast corner: ota_fb's normal-mode offset sat about 10 mV from its fast-mode offset, from leakage
+       against its 0.7 pA outputs.
+     - high
+     - ota_fb was rebuilt: only NMOS junctions on vx (4.5 fA at the fast corner), output currents of
+       2.8 pA (fHP near 35 Hz), a normal tail whose current rises with temperature as UT does, and a MOS
+       gate that balances the handover charge (design note "Offset and charge at the fast-to-normal
+       handover of ota_fb").
+     - wake and recovery at every corner; the handover steps recorded in the design note
+   * - 12
+     - RESTORE with fast and hold high: ota_fb's boosted offset current (about 60 pA) flowed into vx and
+       moved ELEC by 2.4 mV in 300 us.
+     - high
+     - While hold is high ota_fb's fast tail is steered to VSS, so that only the normal tail reaches the
+       input pair. The largest current into vx over 8 mismatch samples was 0.91 pA, or 37 uV of ELEC in
+       300 us (schematic, outside CI).
+     - elec_shift_mv in wake and wake_mismatch
+   * - 13
+     - INIT through a stronger third state of ota_fb would need about 1 uS and leave the high-pass loop
+       with about 15 deg of margin.
+     - medium
+     - INIT uses the switch across CF, so ota_fc runs as a unity-gain follower.
+     - init_pm_deg in the stab log, 70 to 73 deg at tt, slow and fast
+   * - 14
+     - With a tail copied from IREF, subthreshold gm falls as 1/T, so fHP would be 26% higher at 0 C
+       than at 70 C.
+     - medium
+     - ota_fb's normal tail is a long device in weak inversion mirrored from a diode in moderate
+       inversion, whose current rises about as fast as UT, so no PTAT reference is needed. fHP stays
+       under 80 Hz at the corners and the crossings.
+     - hp_corner at every corner; the crossings table (doc/crossings.md)

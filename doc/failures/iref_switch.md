@@ -15,6 +15,11 @@ cascode, so ref_c followed VDD and so did every mirrored current.
 
 ## Fix
 
-A PMOS (2u/2u, gate on en_n) now sits in parallel with the NMOS switch and carries the current when the
-NMOS runs out of gate drive. It is long so that it leaks only picoamperes in OFF, when the pin floats up
-to the source's compliance above VDD.
+A PMOS (2u/6u, gate on en_n) now sits in parallel with the NMOS switch and carries the current when the
+NMOS runs out of gate drive. With the extracted core the slow corner then gave 72.7 dB (signoff sim psrr,
+slow).
+
+Its first version had its well on VDD. In OFF the pin floats up to the platform's clamp above VDD, so
+that well was a forward-biased diode, and the power-down current at the IREF pin rose to 25 to 70 nA at
+70 C (supply testbench, fast corner and the ss, 70 C crossing). The well now sits on the pin itself, and
+the whole power-down current at the fast corner and 70 C fell to 1.6 nA (signoff sim supply, fast).
