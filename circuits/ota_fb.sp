@@ -79,6 +79,6 @@ xsplit_out split split out vss sg13_hv_nmos w=0.8u l=3.2u ng=1      $ one unit, 
 * the source side gave 0.9 fC more than the sink side at tt (6 mV at VOUT). This gate area on
 * diode_p returns that charge through the sink side, and as a MOS capacitance it tracks the
 * splitter's gates over the corners, where a cap_cmim did not.
-xlag vss diode_p vss vss sg13_hv_nmos w=63u l=10u ng=7               $ 630 um2 of gate, set by the tt handover charge
+xlag vss diode_p vss vss sg13_hv_nmos w=98u l=10u ng=7              $ 980 um2 of gate, set by the handover charge of the drawn core at tt
 
 .ends ota_fb

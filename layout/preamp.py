@@ -658,7 +658,8 @@ CHAIN_NODES = [FB_NET[CHAIN_NAMES[0]]["s"]] + [FB_NET[name]["d"] for name in CHA
 INNER = set(CHAIN_NODES[1:-1]) | {FB_NET["xmirror_1"]["d"]}
 
 # bus of horizontal Metal3 tracks between the upper and lower rows of ota_fb
-BUS_NETS = list(dict.fromkeys(net for name in FB_NET for net in FB_NET[name].values() if net not in INNER))
+# vx (the output) gets no track, see below.
+BUS_NETS = list(dict.fromkeys(net for name in FB_NET for net in FB_NET[name].values() if net not in INNER | {FB_NET["xsplit_out"]["s"]}))
 BUS_NETS += [net for net in ("fast",) if net not in BUS_NETS]
 BUS_TOP = -92.5
 TRACK_Y = {net: snap(BUS_TOP - 0.5 - 0.7 * index, 0.01) for index, net in enumerate(BUS_NETS)}
@@ -842,9 +843,11 @@ for row in range(len(CHAIN_NAMES) // 2):
 half = "D" * (dp_ng // 4)
 chain_rows = "".join(str(row) for row in range(len(CHAIN_NAMES) // 2))
 sink_block = stack_block("n", 80.0, BLOCK_Y, 2 * dp_w, dp_l, half + chain_rows + half, CHAIN, DIODE_P, "vss")
-ends = {(0, CHAIN_NODES[0]), (1, DIODE_P), (2, "vss")}
-ends.add((0 if (len(CHAIN_NAMES) // 2 - 1) % 2 else 2, CHAIN_NODES[-1]))
-drops(sink_block, sorted(ends, key=str))
+# The chain's top end is vx. It must sit on the right of the last row, where its line runs clear of
+# the gates, so an odd number of chain rows needs this section redrawn.
+VX_NET = CHAIN_NODES[-1]
+assert (len(CHAIN_NAMES) // 2 - 1) % 2 == 0, "the sink chain would end on the left, over the gates"
+drops(sink_block, sorted({(0, CHAIN_NODES[0]), (1, DIODE_P), (2, "vss")}, key=str))
 
 # diode_n with the two-device mirror stack, rows alternating
 dn_w, dn_l, dn_ng = finger("xdiode_n")
@@ -857,12 +860,30 @@ drops(mirror_block, [(1, DIODE_N), (2, "vss"), (2, MIRROR["M"][2])])
 # splitter: xsplit_out's finger in the middle of xsplit_ref's
 sp_w, sp_l, sp_ng = finger("xsplit_ref")
 SPLIT_NET, REF, OUT = net_of("xsplit_ref", "d"), net_of("xsplit_ref", "s"), net_of("xsplit_out", "s")
-SPLIT = {"R": [REF, SPLIT_NET, REF], "S": [OUT, SPLIT_NET, REF]}
+# xsplit_out takes the right finger of its row, so that its line on vx runs beside the inn line and
+# not over the gates on split.
+assert OUT == VX_NET
+SPLIT = {"R": [REF, SPLIT_NET, REF], "S": [REF, SPLIT_NET, OUT]}
 rows = (sp_ng + 1) // 2
 split_block = stack_block("n", 92.0, BLOCK_Y, 2 * sp_w, sp_l, "R" * (rows // 2) + "S" + "R" * (rows - rows // 2 - 1), SPLIT, SPLIT_NET, "vss")
-drops(split_block, [(0, REF), (0, OUT), (1, SPLIT_NET), (2, REF)])
+drops(split_block, [(0, REF), (1, SPLIT_NET), (2, REF)])
 for block in (sink_block, mirror_block, split_block):
     n_taps(block)
+
+# vx: the two output devices join the drop from the array above the blocks, never through the bus
+# Every bus track and control line swings at the fast and hold edges, and 0.1 fC on vx is 1 mV at
+# VOUT, so vx leaves both arrays upwards and crosses the splitter on Metal4 over a Metal3 sheet on vss.
+VX_JOIN_Y = -71.0
+vx_ends = [(sink_block["lines"][2, VX_NET], min(sink_block["spans"][2, VX_NET])),
+           (split_block["lines"][2, VX_NET], min(split_block["spans"][2, VX_NET]))]
+for x, y in vx_ends:
+    assert y < VX_JOIN_Y - 1.0
+    wire("Metal2", [(x, y), (x, VX_JOIN_Y)], 0.3)
+    via(x, VX_JOIN_Y, "Metal2", "Metal4")
+wire("Metal4", [(VX_X, VX_JOIN_Y), (vx_ends[-1][0], VX_JOIN_Y)], 0.3)
+guard = split_block["outline"]
+box("Metal3", guard.left - 0.5, VX_JOIN_Y - 0.7, vx_ends[-1][0] - 0.45, VX_JOIN_Y + 0.7)
+via(split_block["rail_line"], VX_JOIN_Y, "Metal1", "Metal3")
 
 # PMOS source side: stacks on source_diode and on source_replica, in one well
 sd_w, sd_l, sd_ng = finger("xsource_diode")
@@ -930,20 +951,21 @@ assert not unplaced, f"ota_fb devices with no place in the layout: {sorted(unpla
 # the bus, and its ties to ota_fc, the array and the ports
 FB_PORTS = {"ibias": "ib_fb", "en": "en_fb", "en_n": "en_fb_n", "hold": "hold", "hold_n": "hold_n", "fast": "fast", "fast_n": "fast_n"}
 EDGE = 156.0
-for net, x in (("out", VX_X), ("inn", VREF_X), ("inp", OUT_X)):
+for net, x in (("inn", VREF_X), ("inp", OUT_X)):
     bus_x[net].append(x)
 for net, xs in bus_x.items():
     if net in FB_PORTS:
         xs = xs + [EDGE - 2.0, EDGE]
     if xs:
         wire("Metal3", [(min(xs), TRACK_Y[net]), (max(xs), TRACK_Y[net])], 0.3)
-for net, x, y in (("out", VX_X, UPPER - 1.6), ("inn", VREF_X, UPPER - 1.0), ("inp", OUT_X, CASC_TRACK["out"])):
+wire("Metal4", [(VX_X, UPPER - 1.6), (VX_X, VX_JOIN_Y)], 0.3)
+for net, x, y in (("inn", VREF_X, UPPER - 1.0), ("inp", OUT_X, CASC_TRACK["out"])):
     via(x, TRACK_Y[net], "Metal3", "Metal4")
     wire("Metal4", [(x, y), (x, TRACK_Y[net])], 0.4)
 via(VREF_X, UPPER - 1.0, "Metal3", "Metal4")
 # The Metal4 drops from ota_fc and the array cross the bus, so no riser from below may come near them.
 VDD_X = 154.4
-crossing = [x for x in risers for fixed in (VX_X, VREF_X, OUT_X, VDD_X) if abs(x - fixed) < 0.8]
+crossing = [x for x in risers for fixed in (VREF_X, OUT_X, VDD_X) if abs(x - fixed) < 0.8]
 assert not crossing, f"risers under the Metal4 drops at {crossing}"
 wire("Metal1", [(VSS_X, CASC_Y - 1.3), (VSS_X, TRACK_Y["vss"])], 0.3)
 via(VSS_X, TRACK_Y["vss"], "Metal1", "Metal3")
