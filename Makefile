@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test setup sim check unit signoff layout wake-long crossings clean
+.PHONY: all rtl rtl-test setup sim plots check unit signoff layout wake-long crossings clean
 
 all: rtl
 
@@ -41,6 +41,12 @@ rtl-test: $(BUILD)/rtl/seq_tb.vvp
 sim: setup rtl layout
 	signoff sim signoff/channel.toml seq --corner tt --samples 0
 	$(PYTHON) doc/plot_seq.py $(BUILD)/signoff/channel.sim.seq/spec/seq/tt/wave.txt doc/plots/seq_tt.png
+
+# datasheet curves at tt, one run folder per testbench (about 12 minutes)
+CURVES := ac noise psrr wake recovery
+plots: setup rtl layout
+	for bench in $(CURVES); do signoff sim signoff/channel.toml $$bench --corner tt --samples 0 -j 1 --out $(BUILD)/plots/$$bench; done
+	$(PYTHON) doc/plot_curves.py $(BUILD)/plots doc/plots
 
 # wake-up with vx at the VDD rail and 20 ms in OFF, at each corner (about 3 minutes each)
 wake-long: setup rtl layout

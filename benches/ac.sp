@@ -20,5 +20,10 @@ echo "flat_db = $&flat_db"
 let corner_db = gain_db - 3
 meas ac fhp_hz when vdb(vout)=corner_db rise=1
 meas ac flp_hz when vdb(vout)=corner_db fall=last
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt vdb(vout) cph(vout)
 .endc
 .end

@@ -148,15 +148,30 @@ def wake(wave, values):
 wake_long = wake
 
 
+def held_shift(wave, start, stop, average=20e-6):
+    """ELEC against the bath at stop, less its mean over the time just before start."""
+    time = column(wave, "time")
+    if stop > time[-1]:
+        raise MeasureError(f"the wave file ends at {time[-1]} s, before {stop} s")
+    electrode = column(wave, "v(elec)") - column(wave, "v(bath)")
+    before = (time >= start - average) & (time < start)
+    if not before.any():
+        raise MeasureError(f"no samples before {start} s")
+    return float(np.interp(stop, time, electrode) - electrode[before].mean())
+
+
 def recovery(wave, values):
     time = column(wave, "time")
-    ends = edges(time, column(wave, "v(stim_en)"), False, values["vddd"] / 2)
-    if len(ends) != 1:
-        raise MeasureError(f"expected one pulse, found {len(ends)}")
+    threshold = values["vddd"] / 2
+    starts = edges(time, column(wave, "v(stim_en)"), True, threshold)
+    ends = edges(time, column(wave, "v(stim_en)"), False, threshold)
+    if len(starts) != 1 or len(ends) != 1:
+        raise MeasureError(f"expected one pulse, found {len(starts)} starts and {len(ends)} ends")
     watch = values["watch"]
     vout = column(wave, "v(vout)")
     delay = last_exit(time, vout, values["vout_settled"], band_of(values), ends[0], ends[0] + watch)
-    return {"recovery_ms": 1e3 * delay}
+    shift = held_shift(wave, starts[0], ends[0] + watch)
+    return {"recovery_ms": 1e3 * delay, "elec_held_shift_mv": 1e3 * shift}
 
 
 def pulse_levels(wave, values, average=20e-6):

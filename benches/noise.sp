@@ -16,5 +16,12 @@ noise v(vout) vsig dec 50 100 5k
 setplot noise2
 let vn_uvrms = 1e6 * inoise_total
 echo "vn_uvrms = $&vn_uvrms"
+
+* input-referred density for the datasheet, over a wider span than the row
+noise v(vout) vsig dec 20 10 100k
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt inoise_spectrum
 .endc
 .end

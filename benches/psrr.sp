@@ -20,5 +20,16 @@ ac lin 3 900 1.1k
 meas ac supply_gain find vm(vout) at=1k
 let psrr_db = 20 * log10(ac1.signal_gain / supply_gain)
 echo "psrr_db = $&psrr_db"
+
+* rejection against frequency for the datasheet, supply first while its acmag is still set
+ac dec 20 10 100k
+let supply_curve = vm(vout)
+alter vsig acmag = 1
+alter vsup acmag = 0
+ac dec 20 10 100k
+let psrr_curve = db(vm(vout) / ac3.supply_curve)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt psrr_curve
 .endc
 .end

@@ -21,7 +21,7 @@ wrnodev nodes.txt
 echo "watch 3e-3" > values.txt
 let vddd_level = v(vddd)[length(v(vddd)) - 1]
 echo "vddd $&vddd_level" >> values.txt
-linearize v(vout) v(stim_en)
-wrdata wave.txt v(vout) v(stim_en)
+linearize v(vout) v(stim_en) v(elec) v(bath)
+wrdata wave.txt v(vout) v(stim_en) v(elec) v(bath)
 .endc
 .end

@@ -74,6 +74,12 @@ xsource_match split source_replica source_mid vdd sg13_hv_pmos w=4.8u l=3u ng=8 
 xsplit_ref split split inn vss sg13_hv_nmos w=31.2u l=3.2u ng=39    $ 39 units of 0.8u/3.2u
 xsplit_out split split out vss sg13_hv_nmos w=0.8u l=3.2u ng=1      $ one unit, 4.4 mV sigma
 
+* split to vss while hold is high
+* A negative stimulation phase pulls vx about 0.55 V below VREF, and xsplit_out then passes the
+* whole splitter current and split's own charge into vx, about 0.1 pC a pulse. That moved the held
+* electrode voltage by -13.5 mV at tt. With split at vss both diodes stay off whatever vx does.
+xsplit_clamp split hold vss vss sg13_hv_nmos w=0.5u l=1u ng=1     $ long, for little leakage off split in RECORD
+
 * Charge balance at the fast-to-normal handover. When the tails drop, split and the diode nodes slew
 * by about n UT ln(190), and each gives its charge to vx through its own ratio. Without this device
 * the source side gave 0.9 fC more than the sink side at tt (6 mV at VOUT). This gate area on

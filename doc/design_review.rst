@@ -69,7 +69,9 @@ First review
    * - 7
      - At fHP = 60 Hz the feedback OTA contributes 4.35 uV and the noise misses the 6 uV stretch.
      - medium
-     - fHP is held to 5 to 20 Hz at every corner, about 10 Hz at tt.
+     - fHP was first held to 5 to 20 Hz. The rebuilt ota_fb (finding 11) puts it near 34 Hz, because its
+       normal-mode offset had to be made insensitive to leakage, and ota_fb's noise still leaves the total at
+       3.96 to 4.69 uVrms at the three corners (extracted core).
      - noise and noise_stretch at every corner, hp_corner
    * - 8
      - A 1 MHz sequencer clock puts about a million time points into a wake run and CI past 40 minutes.
@@ -99,7 +101,7 @@ Second review
        power-down moves the electrode by only CI / (CI + Ce) of vx's drift, about 2.5 mV per volt (finding
        10 below).
      - wake, which starts with vx at the ground rail; make wake-long, with vx at the VDD rail and 20 ms
-       in OFF (doc/wake_long.md)
+       in OFF (recorded in the note "Wake-up after a long power-down" in doc/)
    * - 2
      - VOUT ends DISCHARGE at VREF plus discharge_amp's offset and RECORD at VREF plus ota_fb's offset. The
        difference, divided by the gain, stays on the electrode as a new held voltage, so each pulse and

@@ -28,7 +28,7 @@ def main(source, target):
     bottom.set_ylabel("ELEC - VREF (V)")
     bottom.set_xlabel("time (ms)")
     bottom.grid(alpha=0.3)
-    top.set_title("seq testbench at tt, schematic: 100 uV tone, wake-up and a pulse", fontsize=10)
+    top.set_title("seq testbench at tt, extracted core: 100 uV tone, wake-up and a pulse", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 

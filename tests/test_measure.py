@@ -156,8 +156,31 @@ class Recovery(unittest.TestCase):
         vout = 1.5 + decay(time, 2e-3, 0.2, 0.1e-3)
         stim_en = logic(time, [1.5e-3], [2e-3])
         values = {"vddd": VDDD, "watch": 2.5e-3, "vout_settled": 1.5, "gain_db": 20 * math.log10(50.0)}
-        figure = measure.recovery({"time": time, "v(vout)": vout, "v(stim_en)": stim_en}, values)
+        bath = np.full_like(time, 1.5)
+        figure = measure.recovery({"time": time, "v(vout)": vout, "v(stim_en)": stim_en,
+                                   "v(elec)": bath + 0.1, "v(bath)": bath}, values)
         self.assertAlmostEqual(figure["recovery_ms"], 0.1 * math.log(40), delta=0.01)
+
+    def held_wave(self, after):
+        time = np.arange(0, 5e-3, STEP)
+        bath = np.full_like(time, 1.5)
+        elec = bath + np.where(time < 1.5e-3, 0.1, after)
+        elec[(time >= 1.5e-3) & (time < 2e-3)] = 1.0
+        wave = {"time": time, "v(vout)": np.full_like(time, 1.5), "v(stim_en)": logic(time, [1.5e-3], [2e-3]),
+                "v(elec)": elec, "v(bath)": bath}
+        values = {"vddd": VDDD, "watch": 2.5e-3, "vout_settled": 1.5, "gain_db": 20 * math.log10(50.0)}
+        return wave, values
+
+    def test_held_shift_has_its_sign(self):
+        for after, shift_mv in ((0.0865, -13.5), (0.1009, 0.9)):
+            wave, values = self.held_wave(after)
+            self.assertAlmostEqual(measure.recovery(wave, values)["elec_held_shift_mv"], shift_mv, delta=1e-6)
+
+    def test_watch_past_the_wave_fails(self):
+        wave, values = self.held_wave(0.1)
+        values["watch"] = 4e-3
+        with self.assertRaises(measure.MeasureError):
+            measure.recovery(wave, values)
 
 
 def seq_wave(gain_db_after, pulse_positive=0.5):

@@ -40,7 +40,7 @@ keep their ratio from nanoamperes to picoamperes. At the fast corner the junctio
 | PMOS mirror 1:1 with a replica cascode | keeps the drain voltages of xsource_diode and xsource_out equal in both states |
 | no off switch on the PMOS diode | its leakage was what starved source_diode |
 | fast tail dumped to vss while hold is high | RESTORE gets only the normal-mode offset current |
-| NMOS gate (xlag) on diode_p, 630 um2 on the schematic and 980 um2 in the drawn core | returns the splitter's handover charge through the sink side |
+| NMOS gate (xlag) on diode_p, 980 um2 (630 um2 before the core was drawn) | returns the splitter's handover charge through the sink side |
 
 gm needs no PTAT tail. The normal tail is a long device in weak inversion mirrored from a diode in
 moderate inversion, and its current rises with temperature about as fast as UT does. The side current

@@ -1,0 +1,273 @@
+# Neural recording and stimulation channel: datasheet
+
+## Design
+
+The channel is a hard macro for one electrode of an implantable neural interface on IHP SG13G2. It records
+the electrode at 34 dB from 100 Hz to 5 kHz, stimulates it with a current-limited biphasic pulse, and powers
+down between bursts. Every analog device is an sg13_hv MOS, a cap_cmim or an rppd, and the macro runs from
+3.0 to 3.6 V over 0 to 70 C on a supply that it shares with the digital controller. A small SystemVerilog
+sequencer, clocked at 100 kHz, drives its eight controls.
+
+### Recording
+
+The preamplifier is capacitively coupled. The electrode drives CI (50 units of a 10 um by 10 um cap_cmim)
+into the inverting input vx of ota_fc, a folded-cascode OTA with a PMOS input pair, and CF (one unit) closes
+the loop to VOUT. The midband gain is therefore the unit ratio, 50 or 34 dB, and the output is inverted
+about VREF. For example, a 100 uV tone at the electrode gives a 5 mV tone at VOUT. CI also blocks the
+electrode's own DC offset (100 mV in the testbenches). VOUT drives the next stage, 2 pF with no DC load.
+
+Nothing but CF and ota_fb defines vx at DC. ota_fb is a subthreshold OTA from VOUT back into vx whose output
+currents are a few picoamperes, and its transconductance sets the high-pass corner near 35 Hz. The
+low-pass corner comes from ota_fc's bandwidth into the 2 pF load. Because vx is held by picoamperes, its
+charge is kept while the preamplifier is off, and the whole recording path depends on that charge being
+right when recording starts.
+
+### Artifact elimination
+
+A stimulation pulse moves the electrode by volts and leaves charge on its capacitance, and a cold start or a
+long power-down leaves vx anywhere between the rails. Left to the high-pass loop, either would take many
+of its 5 ms time constants to settle. We instead close a second loop. The discharge amplifier compares VOUT
+with VREF and drives ELEC with a current limited by its 10 uA tail until VOUT is back at VREF, which puts
+the electrode back at the voltage that CI holds on vx. After a pulse that is about 1.8 nC (3 nF times
+0.6 V), or 180 us at the limit.
+
+The discharge amplifier and ota_fb have different offsets, so VOUT is released at one and settles at the
+other. SETTLE removes that difference: with fast asserted, ota_fb's tail is about 190 times larger and the
+high-pass loop settles in tens of microseconds instead of milliseconds. When fast falls, a MOS gate on
+ota_fb's sink-side diode returns the charge that the handover would otherwise leave on vx.
+
+Every wake-up starts with INIT. A minimum-size PMOS switch across CF, closed by init, makes ota_fc a
+unity-gain follower and brings vx to VREF from wherever it is, while the electrode is left undriven. Moving
+vx by 1 V then moves ELEC by only CI / (CI + Ce), about 2.5 mV, because the electrode's 3 nF is far larger
+than CI. RESTORE then has only the two amplifiers' offsets to take up.
+
+### Stimulation
+
+The stimulation buffer is a current-limited follower. stim_ph selects VSTP or VSTN as its input, and its
+output mirrors are eight times a steered tail of about 10 uA, which limits the current into ELEC to about
+80 uA. During a pulse the preamplifier is off and hold ties ota_fb's input to VREF, so the charge on vx is
+kept through the pulse. The negative phase pulls vx about 0.58 V below VREF, and hold also ties ota_fb's
+current splitter to VSS, so that none of its current can follow vx down (design note "Held electrode
+voltage moved by each pulse").
+
+### Bias and controls
+
+The bias block copies the 1 uA reference at IREF into cascoded NMOS mirrors for each block (1 uA each, and
+100 nA for ota_fb). IREF is taken only while en_bias is high, and in OFF each mirror is released, so the
+power-down current is leakage alone. Eight level shifters (cross-coupled latches with no static current)
+bring the controls from the 1.2 V logic supply VDDD to VDD.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply, shared with the digital controller |
+| VDDD | supply | 1.2 V (1.08 to 1.32 V) | input side of the level shifters |
+| IREF | input | 1 uA into the pin | bias reference, taken only while en_bias is high |
+| VREF | input | 1.5 V | bath (reference electrode) potential |
+| VSTP, VSTN | input | VREF + 0.5 V, VREF - 0.5 V | stimulation levels |
+| ELEC | inout | around VREF | electrode, shared by CI, the stimulation buffer and the discharge amplifier |
+| VOUT | output | around VREF | recorded signal, inverting, 34 dB, into 2 pF |
+| en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph | input | VDDD logic | controls from the sequencer |
+
+The sequencer (module `seq`) has these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 100 kHz clock |
+| rst_n | input | asynchronous reset, active low, into OFF |
+| wake | input | level: high to record, low to power down |
+| stim_req | input | a rising edge in RECORD requests one pulse, and an edge in any other mode is ignored |
+| en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph | output | the channel's controls |
+| ready | output | high only in RECORD |
+
+## Modes and timing
+
+Every mode lasts a whole number of 10 us cycles. The sequencer breaks one control edge before it makes the
+next, so that no edge can disturb the charge on vx, and the one-cycle states marked as gaps below do only
+that.
+
+| Mode | en_bias | en_amp | init | hold | fast | dis | stim_en | stim_ph | ready | Duration |
+|---|---|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | while wake is low |
+| BIAS | 1 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 50 us |
+| INIT | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 150 us |
+| INIT_END (gap) | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 10 us |
+| RESTORE | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 300 us |
+| RESTORE_END (gap) | 1 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 10 us |
+| SETTLE | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 200 us |
+| RECORD | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | until a pulse or power-down |
+| STIM_START (gap) | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 10 us |
+| STIM_POS | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 1 | 0 | 250 us |
+| STIM_NEG | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 250 us |
+| STIM_END (gap) | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 10 us |
+| DISCHARGE | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 500 us |
+| DISCHARGE_END (gap) | 1 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 10 us |
+| OFF_START (gap) | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 10 us |
+
+A wake-up runs BIAS, INIT, RESTORE and SETTLE into RECORD, and a pulse runs STIM_POS, STIM_NEG, DISCHARGE and
+SETTLE back into RECORD. wake and stim_req pass through two-flop synchronisers. A sequence that has started
+always runs to the end of SETTLE, and only then goes to RECORD or, if wake has fallen, to OFF.
+
+| Interval | Cycles | Time |
+|---|---|---|
+| wake rising to the start of BIAS | 2 to 3 | 20 to 30 us |
+| start of BIAS to RECORD | 72 | 720 us |
+| stim_req rising to stim_en rising | 3 to 4 | 30 to 40 us |
+| stim_en falling to the start of SETTLE | 52 | 520 us |
+| stim_en falling to RECORD | 72 | 720 us |
+| wake falling in RECORD to OFF | 3 to 4 | 30 to 40 us |
+| wake falling to OFF, longest (wake falls as a pulse starts) | 124 | 1.24 ms |
+
+The clock must run until OFF is reached. Note that the output is already inside its band early in SETTLE
+(see the wake and recovery curves), although ready rises only at RECORD.
+
+## Electrical characteristics
+
+The corners are those of the specification. The testbenches feed each pin through a source impedance
+(1 ohm at VDD, 100 ohm at VREF, VSTP and VSTN, 2 kohm on each control) and load ELEC with the electrode model
+(10 kohm in series with 3 nF and a 100 mV offset to VREF) and VOUT with 2 pF.
+
+| Corner | Process | Passives | VDD | VDDD | Temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 1.2 V | 27 C |
+| slow | ss | wcs | 3.0 V | 1.08 V | 0 C |
+| fast | ff | bcs | 3.6 V | 1.32 V | 70 C |
+
+Each figure comes from one of the runs below. Each run of the channel's configuration simulates the
+preamplifier core extracted from its layout (capacitance only) and the other blocks as schematics.
+
+| Run | Command | Circuit |
+|---|---|---|
+| ac, noise, psrr, stab, supply, startup, stim, wake, recovery, seq | `signoff sim signoff/channel.toml BENCH --corner C --samples N` | extracted core, other blocks schematic |
+| core | `signoff sim signoff/preamp.toml core --corner C --samples N` | extracted core alone, fed by the schematics of the bias block and the level shifters |
+| model | the model testbench of the channel's configuration | behavioural model |
+| rtl, flow | `python3 benches/rtl.py`, `python3 flow/run.py` | the sequencer in Icarus and Verilator, and its routed block |
+
+In the table, the tt column is the typical figure. A figure in parentheses is the range over the mismatch
+samples of that corner, and Min and Max are the extremes of every figure in the row. Placeholders of the
+form FIGURE(bench.name, corner) stand for figures of the named run that are not entered yet.
+
+| Row | Parameter | Limit | tt | slow | fast | Min | Max | Run |
+|---|---|---|---|---|---|---|---|---|
+| noise | input noise, 100 Hz to 5 kHz (uVrms) | at most 10 | FIGURE(noise.vn_uvrms, tt) | FIGURE(noise.vn_uvrms, slow) | FIGURE(noise.vn_uvrms, fast) | not yet | not yet | noise |
+| noise_stretch | the same, stretch row (uVrms) | at most 6 | as noise | as noise | as noise | not yet | not yet | noise |
+| gain | midband gain at 1 kHz (dB) | 33 to 35 | 34.084 (34.035 to 34.114) | 34.080 (34.033 to 34.110) | 34.085 (34.037 to 34.116) | 34.033 | 34.116 | ac, 30 samples at each corner |
+| flatness | largest drop below midband, 100 Hz to 5 kHz (dB) | at most 3 | 0.394 | 0.430 | 0.356 | 0.356 | 0.430 | ac |
+| hp_corner | high-pass corner (Hz) | at most 100 | 33.9 | 34.5 | 33.8 | 24.3 | 41.0 | ac, 30 samples at each corner (24.3 to 41.0 over all of them) |
+| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | FIGURE(psrr.psrr_db, tt) (77.4 to 78.4) | FIGURE(psrr.psrr_db, slow) (76.2 to 76.8) | FIGURE(psrr.psrr_db, fast) (77.0 to 77.9) | 76.2 | 78.4 | psrr, 10 samples at each corner |
+| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.549 | 0.549 | 0.549 | 0.549 | 0.549 | wake |
+| wake_mismatch | wake-up under mismatch (ms) | at most 1 | FIGURE(wake.wake_ms, tt) over 8 samples | | | not yet | not yet | wake, 8 samples at tt |
+| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.5235 | 0.5375 | 0.5235 | 0.5235 | 0.5375 | recovery |
+| recovery_mismatch | recovery under mismatch (ms) | at most 2 | (0.5205 to 0.5705) | | | 0.5205 | 0.5705 | recovery, 8 samples at tt |
+| power | recording power, IREF counted at VDD (uW) | at most 100 at tt | FIGURE(supply.rec_power_uw, tt) | | | | | supply |
+| pd_current | power-down current at VDD, VDDD and IREF, worst of 0 C and 70 C (uA) | at most 1 | FIGURE(supply.pd_current_ua, tt) | FIGURE(supply.pd_current_ua, slow) | FIGURE(supply.pd_current_ua, fast) | not yet | not yet | supply |
+| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | FIGURE(stim.ipeak_ua, tt) | FIGURE(stim.ipeak_ua, slow) | FIGURE(stim.ipeak_ua, fast) | not yet | not yet | stim, 10 samples at each corner |
+| preamp_pm | phase margin of the preamplifier loop (deg) | at least 45 | FIGURE(stab.preamp_pm_deg, tt) | FIGURE(stab.preamp_pm_deg, slow) | FIGURE(stab.preamp_pm_deg, fast) | not yet | not yet | stab |
+| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | FIGURE(stab.discharge_pm_deg, tt) | FIGURE(stab.discharge_pm_deg, slow) | FIGURE(stab.discharge_pm_deg, fast) | not yet | not yet | stab |
+| stim_pm | phase margin of the stimulation buffer (deg) | at least 45 | FIGURE(stab.stim_pm_deg, tt) | FIGURE(stab.stim_pm_deg, slow) | FIGURE(stab.stim_pm_deg, fast) | not yet | not yet | stab |
+| startup | bias start-up to within 5% (us) | at most 100 | FIGURE(startup.bias_settle_us, tt) | FIGURE(startup.bias_settle_us, slow) | FIGURE(startup.bias_settle_us, fast) | not yet | not yet | startup |
+| function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.106 | | | 0.106 | 0.106 | seq |
+| function | the same at every corner (dB) | at most 1 | 0.106 | FIGURE(seq.tone_err_db, slow) | FIGURE(seq.tone_err_db, fast) | not yet | not yet | seq |
+| model_wake | model's wake-up against the transistors' (%) | at most 15 | FIGURE(model.wake_err_pct, tt) | FIGURE(model.wake_err_pct, slow) | FIGURE(model.wake_err_pct, fast) | not yet | not yet | model |
+| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | FIGURE(model.record_noise_uvrms, tt) | FIGURE(model.record_noise_uvrms, slow) | FIGURE(model.record_noise_uvrms, fast) | not yet | not yet | model |
+| logic_bench | failures of the sequencer testbench in Icarus | 0 | FIGURE(rtl.failures, tt) | | | | | rtl |
+| logic_reset | unknown outputs after reset | 0 | FIGURE(rtl.reset_unknowns, tt) | | | | | rtl |
+| logic_verilator | failures of the sequencer testbench in Verilator | 0 | FIGURE(rtl.verilator_failures, tt) | | | | | rtl |
+| flow_violations | routing, DRC and antenna violations | 0 | FIGURE(flow.violations, tt) | | | | | flow |
+| flow_setup | worst setup slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | FIGURE(flow.setup_slack_ns, tt) | | | | | flow |
+| flow_hold | worst hold slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | FIGURE(flow.hold_slack_ns, tt) | | | | | flow |
+| core_gain | midband gain of the extracted core alone (dB) | 33 to 35 | FIGURE(core.gain_db, tt) (34.04 to 34.09) | FIGURE(core.gain_db, slow) | FIGURE(core.gain_db, fast) | not yet | not yet | core, 10 samples at tt |
+
+The logic and flow rows have no analog corner. The rtl and flow runs report under tt, and the flow times the
+sequencer at its own slow and fast library corners. The figures of the function rows come from the
+sequencer in Icarus inside the channel's transient (d_cosim). The noise figures come from .noise at the
+RECORD operating point, which is an estimate for a channel that is clocked, since ngspice's devices are
+silent in a transient.
+
+These figures are printed by the same runs but carry no row of their own.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| low-pass corner (kHz) | 70.6 | 76.2 | 62.3 | ac |
+| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 3.68 | 4.04 | 3.30 | wake |
+| phase margin of ota_fc as a follower in INIT (deg) | FIGURE(stab.init_pm_deg, tt) | FIGURE(stab.init_pm_deg, slow) | FIGURE(stab.init_pm_deg, fast) | stab |
+
+The drawn core (ota_fc, ota_fb and the capacitor array) covers 36465 um2, as reported by the preamplifier's
+configuration for the layout that `make layout` draws.
+
+## Curves
+
+The first five plots are made by `make plots` from runs of `signoff sim signoff/channel.toml BENCH --corner
+tt --samples 0`, with the extracted core and the other blocks as schematics. The figure in each title is
+the one that the run printed.
+
+![Gain and phase, ac testbench at tt](plots/ac_tt.png)
+
+The dotted lines mark the -3 dB corners. The phase is that of VOUT against the electrode source, so it
+sits near -180 deg in the band because the preamplifier inverts.
+
+![Input-referred noise density, noise testbench at tt](plots/noise_tt.png)
+
+The density is referred to the electrode source, and the noise row integrates it from 100 Hz to 5 kHz.
+It falls through the band to a floor of about 30 nV/rtHz above a few kHz. Below the high-pass corner it
+rises steeply because the gain falls.
+
+![Supply rejection, psrr testbench at tt](plots/psrr_tt.png)
+
+The rejection is the gain from the electrode source over the gain from VDD, both at VOUT. The dot is the
+1 kHz figure that the row uses.
+
+![Wake-up, wake testbench at tt](plots/wake_tt.png)
+
+Both wake-ups of the run are drawn from their wake request, the first from a cold channel with vx at
+ground and the second after 2 ms in OFF. The band is +/-100 uV at the input, times the gain of the run's
+RECORD operating point, and it is centred on VOUT at that point. The spikes are the mode edges (INIT at
+75 us, RESTORE at 235 us, SETTLE at 545 us and RECORD at 745 us). The output enters the band early in
+SETTLE, and the handover into RECORD keeps it there.
+
+![Recovery, recovery testbench at tt](plots/recovery_tt.png)
+
+Time runs from the falling edge of stim_en. While the discharge loop returns the electrode at its current
+limit, VOUT is driven about 0.85 V above VREF, far off the scale. It is within about 1 mV of its settled
+value 400 us after the pulse, steps out of the band when dis falls, and is back inside it 3.5 us into
+SETTLE.
+
+![VOUT and ELEC through wake-up, a pulse and recovery, seq testbench at tt](plots/seq_tt.png)
+
+`make sim` makes this plot from the seq testbench at tt (extracted core, other blocks as schematics). A
+100 uV, 1 kHz tone runs through a wake-up, a biphasic pulse and the recovery, and the function rows measure
+its gain after each.
+
+![Drawn preamplifier core](plots/preamp_layout.png)
+
+The core as drawn by `make layout` from the PDK's parametric cells. The capacitor array is
+common-centroid with dummies, and a Metal1 sheet on VSS shields the bottom plates on vx from the
+substrate.
+
+## Crossings
+
+The corners pair slow transistors with a low supply and cold, and fast transistors with a high supply and
+hot. The design note "Crossings of the supply, temperature and process ranges" records each block's
+shortest testbenches at the four combinations that the corners leave out (ss hot, ff cold at low supply,
+ff with wcs passives and ss with bcs passives), run once outside CI on the channel with the extracted core.
+Every block worked and met its rows at every crossing. The widest spread was in the high-pass corner,
+which ranged from 27.7 Hz (ff, wcs) to 41.9 Hz (ss, bcs), since it follows the ratio of ota_fb's
+transconductance to CF.
+
+## Design review
+
+The document "Design review" keeps every finding of the reviews of the plan ("First review" and "Second
+review") and of the first landing ("Review of the first landing"), each with its failing case, its fix and
+the test or run that covers it. The design notes beside it describe each problem that was met during the
+design and layout, with its cause and fix.
+
+## Rows still unmet
+
+| Row or item | Status | Reason |
+|---|---|---|
+| model_wake | not built | the behavioural model is not written yet, so there is no model wake-up to compare with the transistors' |
+| model_record_noise | not built | the one-second spike records with supply ripple need the behavioural model |
+| electrode drift over pulse trains | open | VOUT ends DISCHARGE at VREF plus the discharge amplifier's offset and RECORD at VREF plus ota_fb's offset. The difference, divided by the gain, stays on the electrode as a new held voltage after each pulse and wake-up and relaxes only through the electrode's own leakage (3 s). Its build-up over a train of pulses must be checked in the model. |
+
+The design review's fix for the drift, a weak DC return of ELEC to VREF outside pulses, is not built.
