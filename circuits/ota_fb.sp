@@ -38,7 +38,10 @@ xdiode_p_off diode_p en_n vss vss sg13_hv_nmos w=0.3u l=2u ng=1     $ long, so i
 xdiode_n_off diode_n en_n vss vss sg13_hv_nmos w=0.3u l=2u ng=1     $ matches xdiode_p_off
 
 * sink side, 10 units in series, 1/160
-xsink_switch sink_0 en vss vss sg13_hv_nmos w=1u l=0.45u ng=1       $ millivolts at 0.5 nA
+xsink_switch sink_0 en sink_hold vss sg13_hv_nmos w=1u l=0.45u ng=1  $ millivolts at 0.5 nA
+* The sink side is opened while hold is high, as the splitter is clamped, so that ota_fb puts no
+* current into vx at all in hold.
+xsink_hold sink_hold hold_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ same as xsink_switch
 xsink_1 sink_1 diode_p sink_0 vss sg13_hv_nmos w=0.5u l=2u ng=1     $ diode unit, 10 in series for 1/160
 xsink_2 sink_2 diode_p sink_1 vss sg13_hv_nmos w=0.5u l=2u ng=1
 xsink_3 sink_3 diode_p sink_2 vss sg13_hv_nmos w=0.5u l=2u ng=1
@@ -75,7 +78,7 @@ xsplit_ref split split inn vss sg13_hv_nmos w=31.2u l=3.2u ng=39    $ 39 units o
 xsplit_out split split out vss sg13_hv_nmos w=0.8u l=3.2u ng=1      $ one unit, 4.4 mV sigma
 
 * split to vss while hold is high
-* A negative stimulation phase pulls vx about 0.55 V below VREF, and xsplit_out then passes the
+* A negative stimulation phase pulls vx about 0.58 V below VREF, and xsplit_out then passes the
 * whole splitter current and split's own charge into vx, about 0.1 pC a pulse. That moved the held
 * electrode voltage by -13.5 mV at tt. With split at vss both diodes stay off whatever vx does.
 xsplit_clamp split hold vss vss sg13_hv_nmos w=0.5u l=1u ng=1     $ long, for little leakage off split in RECORD

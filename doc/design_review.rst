@@ -109,7 +109,8 @@ Second review
      - medium
      - Not built yet. A weak DC return of ELEC to VREF outside pulses (about 100 Mohm), and the electrode's
        drift over thousands of pulses and wake-ups checked in the model.
-     - pending (electrode_drift)
+     - elec_held_shift_mv in the recovery testbench (0.45 to 0.74 mV a pulse at the three corners); pending
+       (electrode_drift)
    * - 3
      - Into 10 kohm and 3 nF the largest current at the phase change is about 100 uA whatever the limiter
        does, so a buffer with no limiter, or one set to 200 uA, still meets stim_limit.
@@ -184,6 +185,8 @@ Review of the first landing
      - While hold is high ota_fb's fast tail is steered to VSS, so that only the normal tail reaches the
        input pair. The largest current into vx over 8 mismatch samples was 0.91 pA, or 37 uV of ELEC in
        300 us (schematic, outside CI).
+       ota_fb's splitter is now also tied to VSS and its sink side opened while hold is high, so it puts no
+       current into vx at all in RESTORE (design note "Held electrode voltage moved by each pulse").
      - elec_shift_mv in wake and wake_mismatch
    * - 13
      - INIT through a stronger third state of ota_fb would need about 1 uS and leave the high-pass loop

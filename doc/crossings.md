@@ -40,3 +40,9 @@ point, and the ELEC current read 97 pA in RECORD and 272 pA in OFF. Those curren
 conductance that the fallback leaves on every node, so the supply testbench now runs through
 benches/settle.py, which seeds that point and requires plain Newton (design note "Transient testbenches
 that stalled at their start").
+
+The crossings were not repeated after three later changes: vx was rerouted off ota_fb's bus in the drawn
+core (design note "vx coupling to the switching lines of ota_fb"), and ota_fb's splitter and sink side
+were opened in hold (design note "Held electrode voltage moved by each pulse"). The first moves the
+extracted capacitances of ota_fb, and the others act only while hold is high, so the recording figures
+above are expected to hold, but that is not shown by a run.

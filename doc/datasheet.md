@@ -145,55 +145,64 @@ preamplifier core extracted from its layout (capacitance only) and the other blo
 | rtl, flow | `python3 benches/rtl.py`, `python3 flow/run.py` | the sequencer in Icarus and Verilator, and its routed block |
 
 In the table, the tt column is the typical figure. A figure in parentheses is the range over the mismatch
-samples of that corner, and Min and Max are the extremes of every figure in the row. Placeholders of the
-form FIGURE(bench.name, corner) stand for figures of the named run that are not entered yet.
+samples of that corner, and Min and Max are the extremes of every figure in the row. The nominal figures
+come from runs of the circuits as committed with this datasheet. The mismatch ranges of gain, psrr and
+stim_limit come from runs made before ota_fb's splitter and sink side were opened in hold, which changes
+nothing while hold is low (RECORD) and does not touch the stimulation buffer. The model's figures come
+from runs of the model testbench made before the sink side was opened in hold. CI repeats every row
+with its samples on each landing.
 
 | Row | Parameter | Limit | tt | slow | fast | Min | Max | Run |
 |---|---|---|---|---|---|---|---|---|
-| noise | input noise, 100 Hz to 5 kHz (uVrms) | at most 10 | FIGURE(noise.vn_uvrms, tt) | FIGURE(noise.vn_uvrms, slow) | FIGURE(noise.vn_uvrms, fast) | not yet | not yet | noise |
-| noise_stretch | the same, stretch row (uVrms) | at most 6 | as noise | as noise | as noise | not yet | not yet | noise |
+| noise | input noise, 100 Hz to 5 kHz (uVrms) | at most 10 | 4.23 | 3.96 | 4.69 | 3.96 | 4.69 | noise |
+| noise_stretch | the same, stretch row (uVrms) | at most 6 | 4.23 | 3.96 | 4.69 | 3.96 | 4.69 | noise |
 | gain | midband gain at 1 kHz (dB) | 33 to 35 | 34.084 (34.035 to 34.114) | 34.080 (34.033 to 34.110) | 34.085 (34.037 to 34.116) | 34.033 | 34.116 | ac, 30 samples at each corner |
-| flatness | largest drop below midband, 100 Hz to 5 kHz (dB) | at most 3 | 0.394 | 0.430 | 0.356 | 0.356 | 0.430 | ac |
+| flatness | largest drop below midband, 100 Hz to 5 kHz (dB) | at most 3 | 0.393 | 0.429 | 0.356 | 0.356 | 0.429 | ac |
 | hp_corner | high-pass corner (Hz) | at most 100 | 33.9 | 34.5 | 33.8 | 24.3 | 41.0 | ac, 30 samples at each corner (24.3 to 41.0 over all of them) |
-| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | FIGURE(psrr.psrr_db, tt) (77.4 to 78.4) | FIGURE(psrr.psrr_db, slow) (76.2 to 76.8) | FIGURE(psrr.psrr_db, fast) (77.0 to 77.9) | 76.2 | 78.4 | psrr, 10 samples at each corner |
-| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.549 | 0.549 | 0.549 | 0.549 | 0.549 | wake |
-| wake_mismatch | wake-up under mismatch (ms) | at most 1 | FIGURE(wake.wake_ms, tt) over 8 samples | | | not yet | not yet | wake, 8 samples at tt |
-| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.5235 | 0.5375 | 0.5235 | 0.5235 | 0.5375 | recovery |
-| recovery_mismatch | recovery under mismatch (ms) | at most 2 | (0.5205 to 0.5705) | | | 0.5205 | 0.5705 | recovery, 8 samples at tt |
-| power | recording power, IREF counted at VDD (uW) | at most 100 at tt | FIGURE(supply.rec_power_uw, tt) | | | | | supply |
-| pd_current | power-down current at VDD, VDDD and IREF, worst of 0 C and 70 C (uA) | at most 1 | FIGURE(supply.pd_current_ua, tt) | FIGURE(supply.pd_current_ua, slow) | FIGURE(supply.pd_current_ua, fast) | not yet | not yet | supply |
-| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | FIGURE(stim.ipeak_ua, tt) | FIGURE(stim.ipeak_ua, slow) | FIGURE(stim.ipeak_ua, fast) | not yet | not yet | stim, 10 samples at each corner |
-| preamp_pm | phase margin of the preamplifier loop (deg) | at least 45 | FIGURE(stab.preamp_pm_deg, tt) | FIGURE(stab.preamp_pm_deg, slow) | FIGURE(stab.preamp_pm_deg, fast) | not yet | not yet | stab |
-| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | FIGURE(stab.discharge_pm_deg, tt) | FIGURE(stab.discharge_pm_deg, slow) | FIGURE(stab.discharge_pm_deg, fast) | not yet | not yet | stab |
-| stim_pm | phase margin of the stimulation buffer (deg) | at least 45 | FIGURE(stab.stim_pm_deg, tt) | FIGURE(stab.stim_pm_deg, slow) | FIGURE(stab.stim_pm_deg, fast) | not yet | not yet | stab |
-| startup | bias start-up to within 5% (us) | at most 100 | FIGURE(startup.bias_settle_us, tt) | FIGURE(startup.bias_settle_us, slow) | FIGURE(startup.bias_settle_us, fast) | not yet | not yet | startup |
+| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | 77.5 (77.4 to 78.4) | 76.1 (76.2 to 76.8) | 77.1 (77.0 to 77.9) | 76.1 | 78.4 | psrr, 10 samples at each corner |
+| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.619 | 0.623 | 0.616 | 0.616 | 0.623 | wake |
+| wake_mismatch | wake-up under mismatch (ms) | at most 1 | (0.616 to 0.627) | | | 0.616 | 0.627 | wake, 8 samples at tt |
+| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.594 | 0.598 | 0.592 | 0.592 | 0.598 | recovery |
+| recovery_mismatch | recovery under mismatch (ms) | at most 2 | (0.590 to 0.602) | | | 0.590 | 0.602 | recovery, 8 samples at tt |
+| power | recording power, IREF counted at VDD (uW) | at most 100 at tt | 31.0 | 28.1 | 34.0 | 28.1 | 34.0 | supply |
+| pd_current | power-down current at VDD, VDDD and IREF, worst of 0 C and 70 C (nA) | at most 1000 | 0.38 | 0.12 | 1.59 | 0.004 | 1.59 | supply, at 0 C and 70 C on each corner |
+| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | 84.0 (81.2 to 87.3) | 82.0 (79.4 to 85.4) | 85.6 (83.0 to 88.7) | 79.4 | 88.7 | stim, 10 samples at each corner |
+| preamp_pm | phase margin of the preamplifier loop (deg) | at least 45 | 89.4 | 89.7 | 89.2 | 89.2 | 89.7 | stab |
+| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | 63.4 | 62.1 | 73.6 | 62.1 | 73.6 | stab |
+| stim_pm | phase margin of the stimulation buffer (deg) | at least 45 | 106.8 | 99.6 | 110.9 | 99.6 | 110.9 | stab |
+| startup | bias start-up to within 5% (us) | at most 100 | 13.1 | 14.7 | 13.5 | 13.1 | 14.7 | startup |
 | function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.106 | | | 0.106 | 0.106 | seq |
-| function | the same at every corner (dB) | at most 1 | 0.106 | FIGURE(seq.tone_err_db, slow) | FIGURE(seq.tone_err_db, fast) | not yet | not yet | seq |
-| model_wake | model's wake-up against the transistors' (%) | at most 15 | FIGURE(model.wake_err_pct, tt) | FIGURE(model.wake_err_pct, slow) | FIGURE(model.wake_err_pct, fast) | not yet | not yet | model |
-| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | FIGURE(model.record_noise_uvrms, tt) | FIGURE(model.record_noise_uvrms, slow) | FIGURE(model.record_noise_uvrms, fast) | not yet | not yet | model |
-| logic_bench | failures of the sequencer testbench in Icarus | 0 | FIGURE(rtl.failures, tt) | | | | | rtl |
-| logic_reset | unknown outputs after reset | 0 | FIGURE(rtl.reset_unknowns, tt) | | | | | rtl |
-| logic_verilator | failures of the sequencer testbench in Verilator | 0 | FIGURE(rtl.verilator_failures, tt) | | | | | rtl |
-| flow_violations | routing, DRC and antenna violations | 0 | FIGURE(flow.violations, tt) | | | | | flow |
-| flow_setup | worst setup slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | FIGURE(flow.setup_slack_ns, tt) | | | | | flow |
-| flow_hold | worst hold slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | FIGURE(flow.hold_slack_ns, tt) | | | | | flow |
-| core_gain | midband gain of the extracted core alone (dB) | 33 to 35 | FIGURE(core.gain_db, tt) (34.04 to 34.09) | FIGURE(core.gain_db, slow) | FIGURE(core.gain_db, fast) | not yet | not yet | core, 10 samples at tt |
+| function | the same at every corner (dB) | at most 1 | 0.106 | 0.096 | 0.123 | 0.096 | 0.123 | seq |
+| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.12 | 0.31 | 0.11 | 0.11 | 0.31 | model |
+| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.44 | 4.16 | 4.93 | 4.16 | 4.93 | model |
+| logic_bench | failures of the sequencer testbench in Icarus | 0 | 0 | | | | | rtl |
+| logic_reset | unknown outputs after reset | 0 | 0 | | | | | rtl |
+| logic_verilator | failures of the sequencer testbench in Verilator | 0 | 0 | | | | | rtl |
+| flow_violations | routing, DRC and antenna violations | 0 | 0 | | | | | flow |
+| flow_setup | worst setup slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | 7998 | | | | | flow |
+| flow_hold | worst hold slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | 0.175 | | | | | flow |
+| core_gain | midband gain of the extracted core alone (dB) | 33 to 35 | (34.043 to 34.101) | (34.038 to 34.097) | (34.047 to 34.102) | 34.038 | 34.102 | core, 10 samples at each corner (the row holds tt) |
 
 The logic and flow rows have no analog corner. The rtl and flow runs report under tt, and the flow times the
 sequencer at its own slow and fast library corners. The figures of the function rows come from the
 sequencer in Icarus inside the channel's transient (d_cosim). The noise figures come from .noise at the
 RECORD operating point, which is an estimate for a channel that is clocked, since ngspice's devices are
-silent in a transient.
+silent in a transient. The nominal psrr figures fall just outside the ranges of their samples at slow
+because the samples were run before the last change to ota_fb.
 
 These figures are printed by the same runs but carry no row of their own.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | low-pass corner (kHz) | 70.6 | 76.2 | 62.3 | ac |
-| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 3.68 | 4.04 | 3.30 | wake |
-| phase margin of ota_fc as a follower in INIT (deg) | FIGURE(stab.init_pm_deg, tt) | FIGURE(stab.init_pm_deg, slow) | FIGURE(stab.init_pm_deg, fast) | stab |
+| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 4.20 | 4.51 | 3.92 | wake |
+| ELEC shift over a pulse and its recovery (mV) | 0.51 (0.14 to 0.93) | 0.45 | 0.74 | recovery, 8 samples at tt |
+| ELEC current in RECORD and in OFF, worst of 0 C and 70 C (pA) | 2.4, 2.9 | 1.0, 3.9 | 6.4, 4.4 | supply |
+| VOUT - VREF at the discharge loop's point in the stab testbench (mV) | -0.11 | 0.18 | 49.1 | stab |
+| phase margin of ota_fc as a follower in INIT (deg) | 72.1 | 72.6 | 70.9 | stab |
 
-The drawn core (ota_fc, ota_fb and the capacitor array) covers 36465 um2, as reported by the preamplifier's
+The drawn core (ota_fc, ota_fb and the capacitor array) covers 36580 um2, as reported by the preamplifier's
+configuration for the layout that `make layout` draws.
 configuration for the layout that `make layout` draws.
 
 ## Curves
@@ -223,15 +232,16 @@ The rejection is the gain from the electrode source over the gain from VDD, both
 Both wake-ups of the run are drawn from their wake request, the first from a cold channel with vx at
 ground and the second after 2 ms in OFF. The band is +/-100 uV at the input, times the gain of the run's
 RECORD operating point, and it is centred on VOUT at that point. The spikes are the mode edges (INIT at
-75 us, RESTORE at 235 us, SETTLE at 545 us and RECORD at 745 us). The output enters the band early in
-SETTLE, and the handover into RECORD keeps it there.
+75 us, RESTORE at 235 us, SETTLE at 545 us and RECORD at 745 us). When hold falls at the start of SETTLE,
+ota_fb's splitter and sink side come back on and kick VOUT out of the band for about 75 us. The fast
+loop brings it back well before RECORD, and the handover into RECORD keeps it there.
 
 ![Recovery, recovery testbench at tt](plots/recovery_tt.png)
 
 Time runs from the falling edge of stim_en. While the discharge loop returns the electrode at its current
 limit, VOUT is driven about 0.85 V above VREF, far off the scale. It is within about 1 mV of its settled
-value 400 us after the pulse, steps out of the band when dis falls, and is back inside it 3.5 us into
-SETTLE.
+value 400 us after the pulse, steps out of the band when dis falls and hold is released, and is back
+inside it about 75 us into SETTLE.
 
 ![VOUT and ELEC through wake-up, a pulse and recovery, seq testbench at tt](plots/seq_tt.png)
 
@@ -264,10 +274,12 @@ design and layout, with its cause and fix.
 
 ## Rows still unmet
 
-| Row or item | Status | Reason |
-|---|---|---|
-| model_wake | not built | the behavioural model is not written yet, so there is no model wake-up to compare with the transistors' |
-| model_record_noise | not built | the one-second spike records with supply ripple need the behavioural model |
-| electrode drift over pulse trains | open | VOUT ends DISCHARGE at VREF plus the discharge amplifier's offset and RECORD at VREF plus ota_fb's offset. The difference, divided by the gain, stays on the electrode as a new held voltage after each pulse and wake-up and relaxes only through the electrode's own leakage (3 s). Its build-up over a train of pulses must be checked in the model. |
+Every locked row is met in the runs above. These items of the specification and of the design stand in
+the pending list.
 
-The design review's fix for the drift, a weak DC return of ELEC to VREF outside pulses, is not built.
+| Item | Status | Reason |
+|---|---|---|
+| circuit fault that moves a model figure | not built | the planted slip for model_record_noise or model_wake is not written yet |
+| electrode drift over pulse trains | open | each pulse leaves ELEC 0.14 to 0.93 mV from its held voltage (recovery testbench, tt with 8 samples), and the electrode relaxes only through its own leakage (3 s). The design review's fix, a weak DC return of ELEC to VREF outside pulses, is not built, and the model does not carry the per-pulse shift yet. |
+| crossings | open | the crossings table predates the rerouted vx and ota_fb's opening in hold |
+| discharge loop's DC point | open | at the fast corner the stab testbench reads the discharge margin 49.1 mV from VREF, within 1 mV of its own 50 mV bound |

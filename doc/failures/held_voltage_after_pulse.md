@@ -23,6 +23,12 @@ whatever vx does. hold is high through every pulse, DISCHARGE and RESTORE, and e
 followed by SETTLE, whose fast loop absorbs the charge that split gives when it comes back up. In
 RECORD the clamp is off and its leakage takes the same fraction from both diodes, so it adds no offset.
 
+The clamp alone left ota_fb's sink side running in hold, so ota_fb then pulled its full output current
+(a few pA) out of vx whenever hold was high. In a pulse that is only a few fC, but it pushed the discharge
+loop's DC point in the stab testbench, which closes vx through 1 Tohm, to VOUT 1.32 V below VREF, and the
+phase margin could not be read. A second switch in series with the sink chain (xsink_hold, gate hold_n)
+now opens the sink side in hold as well, so ota_fb puts no current into vx at all while hold is high.
+
 ## Result
 
 With the clamp the held voltage moved by +0.9 mV instead of -13.5 mV, and recovery took 0.58 ms
