@@ -35,9 +35,11 @@ First review
        high-pass loop settles with a time constant of 40 us or less and clears the difference.
      - wake_mismatch and recovery_mismatch, and the planted fault no_settle (tests/faults/no_settle.patch),
        which takes SETTLE out of the sequencer. The logic testbench catches it with 11 failures in Icarus
-       and in Verilator, and the recovery row catches it as no_settle_recovery. With the extracted core at
-       tt, recovery took 2.46 ms without SETTLE against 0.52 ms with it (``signoff sim`` of the recovery
-       testbench). The wake-up alone still met its row without SETTLE (0.546 ms), because INIT and RESTORE
+       and in Verilator. As no_settle_recovery it is also aimed at the recovery row. With the extracted core
+       at tt, recovery took 2.46 ms without SETTLE against 0.52 ms with it (``signoff sim`` of the recovery
+       testbench, before ota_fb was opened in hold). Since that change the RECORD point of the unsettled
+       run needs gmin stepping, so the row errors instead of failing, and that entry stands in the pending
+       list. The wake-up alone still met its row without SETTLE (0.546 ms), because INIT and RESTORE
        already leave vx close to its RECORD value
    * - 3
      - The wake band was centred on VOUT just before OFF, which after the first wake is still the unsettled

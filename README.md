@@ -56,7 +56,10 @@ figure with its run, and CI repeats every row with its samples.
 | logic_bench, logic_reset, logic_verilator | 0 | 0, 0, 0 | | | |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 7998 ns, 0.175 ns | | | |
 
-Every locked row is met in these runs. What is still open (the planted fault that moves a model
+Every locked row is met in these runs. In CI's run of the same circuits, one mismatch sample of gain
+(slow, sample 27) and one of stim_limit (slow, sample 6) found no operating point, so both rows stand
+in the pending list until the settling of those samples is made robust, and so do two planted faults that
+cannot be judged yet. What else is still open (the planted fault that moves a model
 figure, the electrode's drift over a train of pulses, the crossings after the last changes, and the
 discharge loop's DC point at the fast corner) stands in signoff/pending with its reason. The design notes
 in doc/failures/ describe each problem met, with its cause and fix, doc/design_review.rst holds the review
@@ -90,7 +93,9 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make sim` | builds the sequencer and the core's layout, runs the seq testbench at tt and writes doc/plots/seq_tt.png |
 | `make check` | the tests: the sequencer testbench in Icarus with a Verilator lint, the unit tests of the measurements and the model, and `signoff run` on every configuration in signoff/ |
 
-.ci/run calls `make check` on a clean clone, then prints signoff/pending and its wall time. Longer runs
+.ci/run calls `make check` on a clean clone, then prints signoff/pending and its wall time. Its last run
+on a clean clone with 8 cores took 4314 s, well over the 30 minutes that CI aims at, mostly in the
+wake, recovery, seq and model transients of the extracted core and in the stim_limit fault's 30 runs. Longer runs
 are make targets whose results are recorded in doc/: `make plots` (the datasheet's curves),
 `make wake-long` (wake-up after 20 ms in OFF with vx at the VDD rail) and `make crossings` (each block's
 shortest testbenches at the crossings of the ranges).

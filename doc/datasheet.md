@@ -279,6 +279,8 @@ the pending list.
 
 | Item | Status | Reason |
 |---|---|---|
+| gain | open | in CI's run, slow sample 27 of 30 found no RECORD operating point: its settling run needed gmin stepping, which the testbench refuses |
+| stim_limit | open | in CI's run, slow sample 6 of 10 found no operating point at the start of the stim testbench (transient fallback stopped on a time step too small) |
 | circuit fault that moves a model figure | not built | the planted slip for model_record_noise or model_wake is not written yet |
 | electrode drift over pulse trains | open | each pulse leaves ELEC 0.14 to 0.93 mV from its held voltage (recovery testbench, tt with 8 samples), and the electrode relaxes only through its own leakage (3 s). The design review's fix, a weak DC return of ELEC to VREF outside pulses, is not built, and the model does not carry the per-pulse shift yet. |
 | crossings | open | the crossings table predates the rerouted vx and ota_fb's opening in hold |
