@@ -79,7 +79,9 @@ def edges(time, logic, rising, threshold):
 def last_exit(time, signal, center, band, start, stop):
     """Time after start of the last sample outside center +/- band, up to stop.
 
-    An output still outside the band at stop has not settled, which is an error rather than a figure."""
+    An output still outside the band at stop has not settled within the watch, and the figure is then the
+    watch's length, a lower bound. The testbenches watch for 3 ms, longer than the limit of any row that
+    reads this figure, so such a run fails its row with a figure rather than leaving it without one."""
     if band <= 0:
         raise MeasureError(f"band {band} is not positive")
     if stop > time[-1] or start < time[0] or stop <= start:
@@ -88,7 +90,9 @@ def last_exit(time, signal, center, band, start, stop):
     window_time = time[inside]
     outside = np.abs(signal[inside] - center) > band
     if outside[-1]:
-        raise MeasureError(f"still {signal[inside][-1] - center:+.4g} V from the settled value at {stop} s")
+        print(f"not settled: still {signal[inside][-1] - center:+.4g} V from the settled value at {stop} s",
+              file=sys.stderr)
+        return float(window_time[-1] - start)
     if not outside.any():
         return 0.0
     return float(window_time[np.nonzero(outside)[0][-1]] - start)

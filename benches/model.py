@@ -462,12 +462,13 @@ def run_record_point(folder, wake_folder):
 
 # Model runs
 
-def wake_schedule():
-    """The wake testbench's stimulus: clock, reset, wake requests, run length, watch and vx at the start."""
+def wake_schedule(deck="wake.sp", vdd=None):
+    """A wake testbench's stimulus: clock, reset, wake requests, run length, watch and vx at the start
+    (a number, or the supply where the deck writes {vdd})."""
     sequencer = os.path.join(BENCHES, "sequencer.sp")
-    wake = os.path.join(BENCHES, "wake.sp")
-    clock = read_testbench_value(sequencer, r"^Vclk\s+clk\s+0\s+PULSE\(\s*0\s+\S+\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(\S+)\s*\)",
-                                 "clock")
+    wake = os.path.join(BENCHES, deck)
+    clock = read_testbench_value(
+        sequencer, r"^Vclk\s+clk\s+0\s+PULSE\(\s*0\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s*\)", "clock")
     reset = read_testbench_value(sequencer, r"^Vrst\s+rst_n\s+0\s+PWL\(\s*0\s+0\s+(\S+)\s+0\s+(\S+)", "reset")
     request = read_testbench_value(wake, r"^Vwake\s+wake\s+0\s+PWL\(([^)]*)\)", "wake request")
     stop = read_testbench_value(wake, r"^tran\s+\S+\s+(\S+)", "run length")
@@ -480,10 +481,13 @@ def wake_schedule():
         if not edges or edges[-1][1] != level:
             edges.append((channel.spice_number(points[index]), level))
     return {
-        "clock_delay": channel.spice_number(clock.group(1)), "clock_period": channel.spice_number(clock.group(2)),
+        # the first rising edge crosses the bridge's threshold, half the swing, half way up its ramp
+        "clock_delay": channel.spice_number(clock.group(1)) + 0.5 * channel.spice_number(clock.group(2)),
+        "clock_period": channel.spice_number(clock.group(4)),
         "reset": 0.5 * (channel.spice_number(reset.group(1)) + channel.spice_number(reset.group(2))),
         "wake": [(t, level) for t, level in edges], "stop": channel.spice_number(stop.group(1)),
-        "watch": channel.spice_number(watch.group(1)), "vx_start": channel.spice_number(start.group(1)),
+        "watch": channel.spice_number(watch.group(1)),
+        "vx_start": vdd if start.group(1) == "{vdd}" and vdd is not None else channel.spice_number(start.group(1)),
     }
 
 
@@ -492,10 +496,10 @@ def sequencer_model():
         return channel.read_sequencer(handle.read())
 
 
-def model_wake(p, step):
-    """The model through the wake testbench's stimulus, and its wake_ms as the testbench measures it."""
+def model_wake(p, step, deck="wake.sp"):
+    """The model through a wake testbench's stimulus, and its wake_ms as the testbench measures it."""
     durations, controls = sequencer_model()
-    schedule = wake_schedule()
+    schedule = wake_schedule(deck, p["vdd_v"])
     modes = channel.sequence(durations, schedule["clock_delay"], schedule["clock_period"], schedule["reset"],
                              schedule["wake"], [], schedule["stop"])
     model = channel.Channel(p, controls, step)
@@ -527,6 +531,23 @@ PULSE_EVERY = 0.1
 NOISE_BAND = (100.0, 5e3)
 
 
+def electrode_drift(record, p):
+    """ELEC's shift over each pulse of the noise-free record, from 1 ms before the request to 9 ms after,
+    and the drift at which the electrode's own leakage carries off one shift per pulse period."""
+    time, held = record["time"], record["held"]
+    shifts = []
+    for start in record["pulses"]:
+        before = held[(time > start - 2e-3) & (time < start - 1e-3)]
+        after = held[(time > start + 8e-3) & (time < start + 9e-3)]
+        if not len(before) or not len(after):
+            raise BenchError(f"the record has no quiet ELEC around the pulse at {start} s")
+        shifts.append(after.mean() - before.mean())
+    shift = float(np.mean(shifts))
+    relaxation = p["electrode_leak_ohm"] * p["electrode_ce_f"]
+    drift = shift / (1 - math.exp(-PULSE_EVERY / relaxation))
+    return shift, drift, drift / p["electrode_leak_ohm"]
+
+
 def spike_record(p, seed=RECORD_SEED):
     """One record with its noise-free twin. record_noise_uvrms is the input-referred rms, 100 Hz to 5 kHz,
     of the difference of the two in RECORD, each bin referred through the model's own RECORD transfer, so
@@ -549,11 +570,12 @@ def spike_record(p, seed=RECORD_SEED):
     start = (schedule["vx_start"] - p["vref_v"], -p["vref_v"])
     clean = p["electrode_offset_v"] + spikes
     time, recorded, electrode, mode = model.run(modes, RECORD_LENGTH, clean + noise + referred, *start)
-    _, quiet, _, _ = model.run(modes, RECORD_LENGTH, clean, *start)
+    _, quiet, held, _ = model.run(modes, RECORD_LENGTH, clean, *start)
     shortest = int(2 / NOISE_BAND[0] / RECORD_STEP)
     level = channel.record_noise(recorded - quiet, mode, RECORD_STEP, *NOISE_BAND, model.record_transfer, shortest)
     return level, {"time": time, "source": spikes + noise + referred, "spikes": spikes, "vout": recorded,
-                   "quiet": quiet, "electrode": electrode, "record": mode == "RECORD",
+                   "quiet": quiet, "electrode": electrode, "held": held, "pulses": pulses,
+                   "record": mode == "RECORD",
                    "gain": channel.midband_gain(p), "settled": model.settled()}
 
 
@@ -574,7 +596,9 @@ def main():
         p = channel.load_parameters(path)
         wake_ms, wave = model_wake(p, WAKE_STEP)
         np.savez(os.path.join(folder, "model_wake.npz"), time=wave[0], vout=wave[1], electrode=wave[2])
+        long_ms, _ = model_wake(p, WAKE_STEP, "wake_long.sp")
         noise, record = spike_record(p)
+        shift, drift, current = electrode_drift(record, p)
         np.savez(os.path.join(folder, "record.npz"), **record)
     except (BenchError, channel.ModelError, settle.BenchError, measure.MeasureError, OSError, KeyError,
             ValueError) as error:
@@ -585,7 +609,11 @@ def main():
         "transistor_wake_ms": transistors["wake_ms"],
         "model_wake_ms": wake_ms,
         "wake_err_pct": 100 * abs(wake_ms - transistors["wake_ms"]) / transistors["wake_ms"],
+        "model_long_wake_ms": long_ms,
         "record_noise_uvrms": 1e6 * noise,
+        "elec_pulse_shift_mv": 1e3 * shift,
+        "elec_drift_mv": 1e3 * drift,
+        "elec_drift_pa": 1e12 * current,
         "noise_uvrms": 1e6 * channel.band_noise(p["noise_hz"], p["noise_v_rthz"], *NOISE_BAND),
         "model_gain_db": 20 * math.log10(channel.midband_gain(p)),
         "ac_gain_db": p["ac_gain_db"],

@@ -5,8 +5,9 @@ A settling run of the same circuit, corner and sample writes its node voltages w
 testbench reads them back as .nodeset lines. A testbench that includes one of the *_mode.sp control sets
 is settled first, from INIT through the rest of the wake-up (wakeup.sp) and then into its own mode. A
 testbench that includes the sequencer is a transient that ends in RECORD and is itself the settling run,
-and a RECORD operating point then gives its settled output and gain. Either way the operating point must
-come from plain Newton."""
+and a RECORD operating point then gives its settled output and gain. A testbench with its own control
+set (*_controls.sp) starts in INIT, from node sets of a run held in INIT. Every operating point that a
+figure rests on must come from plain Newton."""
 
 import math
 import os
@@ -33,19 +34,29 @@ CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim
 MODE_START = ("800u", "800.001u")
 SOURCE = re.compile(r"^Vc_(\w+)\s+c_\w+\s+0\s+(.*)$", re.M)
 
+# The seed run's operating point in INIT usually needs gmin stepping, so Newton gets 100 iterations
+# before it rather than the configured 1000. Where the fallbacks fail too (a mismatch sample at the slow
+# corner ran into a transient operating point that diverged), a second attempt finds the point with gmin
+# raised to 0.1 nS. Either is only a guess for the runs that follow.
 SEED_CONTROL = """.control
 set num_threads=1
-tran 1u 100u
+{options}tran 1u 100u
 wrnodev {nodes}
 .endc
 """
+SEED_OPTIONS = ("option itl1=100\n", "option gmin=1e-10\n")
 
+# The settling run only brings every node close to the point that the testbench then finds by plain
+# Newton, so its steps may be up to 5 us long, which nearly halves its time. Where that run stops or needs
+# a fallback, a second attempt takes 1 us steps and allows the fallbacks, since its end is again only the
+# start for Newton.
 SETTLE_CONTROL = """.control
 set num_threads=1
-tran 1u 1m
+tran {step} 1m
 wrnodev {nodes}
 .endc
 """
+SETTLE_ATTEMPTS = (("5u", True), ("1u", False))
 
 RECORD_CONTROL = """.control
 set num_threads=1
@@ -192,9 +203,20 @@ def seeded(bench, folder, text, controls):
     defined, brings its nodes close enough for plain Newton."""
     seed = without_initial_conditions(swap(text, controls, "init_mode.sp"))
     nodes = bench + "_init_nodes.txt"
-    run(folder, bench + "_init", f"{bench}: held in INIT", with_control(seed, SEED_CONTROL.format(nodes=nodes)),
-        newton=False)
+    attempt(folder, bench + "_init", f"{bench}: held in INIT",
+            [(with_control(seed, SEED_CONTROL.format(options=options, nodes=nodes)), False)
+             for options in SEED_OPTIONS])
     return text + nodesets(folder, nodes)
+
+
+def attempt(folder, name, title, decks):
+    """Runs each (deck, newton) in turn until one ends without an error; the last error stands."""
+    for number, (text, newton) in enumerate(decks, 1):
+        try:
+            return run(folder, f"{name}_{number}" if number > 1 else name, title, text, newton)
+        except BenchError as error:
+            failure = error
+    raise failure
 
 
 def settle_first(bench, folder, text):
@@ -204,8 +226,9 @@ def settle_first(bench, folder, text):
     controls = settling_controls(folder, modes[0])
     settling = seeded(bench, folder, swap(text, modes[0], controls), os.path.basename(controls))
     nodes = bench + "_nodes.txt"
-    run(folder, bench + "_settle", f"{bench}: settling run through the wake-up",
-        with_control(settling, SETTLE_CONTROL.format(nodes=nodes)))
+    attempt(folder, bench + "_settle", f"{bench}: settling run through the wake-up",
+            [(with_control(settling, SETTLE_CONTROL.format(step=step, nodes=nodes)), newton)
+             for step, newton in SETTLE_ATTEMPTS])
     output, log = run(folder, bench, f"{bench} from the settled operating point", text + nodesets(folder, nodes))
     return newton_point(output, log)
 
@@ -252,6 +275,25 @@ def electrode_side_nodes(netlist, top="preamp", path="xch.xpre"):
     return found
 
 
+def record_point(bench, folder, text):
+    """The RECORD operating point of the transient's circuit and sample, by plain Newton from the node
+    voltages at the transient's end. A channel that has not settled by then (a sequencer that skips
+    SETTLE, say) ends too far from that point for Newton, and the point then comes from a settling run
+    through the testbench's own wake-up (wakeup.sp) into RECORD instead: the point does not depend on
+    how the channel got there, and the figure is then judged against it."""
+    deck = swap(text, "sequencer.sp", "record_mode.sp")
+    deck = re.sub(r"^\.include\s+\S*/cold_vx\.sp\s*$\n?", "", deck, flags=re.M)
+    deck = re.sub(r"^\.include\s+\S*_nodeset\.sp\s*$\n?", "", INITIAL.sub("", deck), flags=re.M)
+    try:
+        output, log = run(folder, "record", f"{bench}: RECORD operating point",
+                          with_control(deck, RECORD_CONTROL) + nodesets(folder, "nodes.txt"))
+        return newton_point(output, log)
+    except BenchError as error:
+        print(f"{bench}: no RECORD point from the transient's end ({error}); settling through the wake-up",
+              file=sys.stderr)
+    return settle_first("record", folder, CONTROL.sub("", deck) + RECORD_CONTROL)
+
+
 def transient_first(bench, folder, text):
     """A transient driven by the sequencer. It starts cold with uic, or in INIT from seeded node sets.
     Where its figure is measured against the settled output, a RECORD operating point from its last
@@ -265,11 +307,7 @@ def transient_first(bench, folder, text):
     figures = {name: float(value) for name, value in FIGURE.findall(output)}
     values = {}
     if bench in SETTLED:
-        deck = without_initial_conditions(swap(text, "sequencer.sp", "record_mode.sp"))
-        deck = re.sub(r"^\.include\s+\S*_nodeset\.sp\s*$\n?", "", deck, flags=re.M)
-        output, log = run(folder, "record", f"{bench}: RECORD operating point",
-                          with_control(deck, RECORD_CONTROL) + nodesets(folder, "nodes.txt"))
-        point = newton_point(output, log)
+        point = record_point(bench, folder, text)
         if not point.get("gain", 0) > 1:
             raise BenchError(f"no plausible gain in {log}")
         values = {"vout_settled": point["vout_settled"], "gain_db": 20 * math.log10(point["gain"])}
@@ -280,6 +318,28 @@ def transient_first(bench, folder, text):
     if not figures:
         raise BenchError(f"no figures from {log}")
     return figures
+
+
+def seeded_first(bench, folder, text):
+    """A transient that starts in INIT from its own control set (*_controls.sp) and needs no settled
+    state. Its operating points come by plain Newton from the node sets of a run held in INIT."""
+    controls = [name for name in included(text) if name.endswith("_controls.sp")]
+    if len(controls) != 1:
+        raise BenchError(f"{bench}: expected one *_controls.sp control set, found {controls}")
+    output, log = run(folder, bench, bench, seeded(bench, folder, text, controls[0]))
+    if not hasattr(measure, bench):
+        raise BenchError(f"{bench}: no measure for it in measure.py")
+    return getattr(measure, bench)({}, measure.read_values(os.path.join(folder, "values.txt")))
+
+
+def kind(text):
+    """How a testbench reaches its operating point, from the control set that it includes."""
+    names = included(text)
+    if "sequencer.sp" in names:
+        return transient_first
+    if any(name.endswith("_mode.sp") for name in names):
+        return settle_first
+    return seeded_first
 
 
 def main(argv):
@@ -295,7 +355,7 @@ def main(argv):
         figures = {}
         for deck in GROUPS.get(bench, (bench,)):
             text = body(os.path.join(BENCHES, deck + ".sp"))
-            found = (transient_first if "sequencer.sp" in included(text) else settle_first)(deck, folder, text)
+            found = kind(text)(deck, folder, text)
             if deck != bench:
                 # each deck of a group reports under its own prefix, so that no figure is overwritten
                 prefix = deck.split("_", 1)[1] + "_"

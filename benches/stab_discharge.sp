@@ -10,10 +10,10 @@ Vinj loop_b loop_a 0 AC 0
 Iinj 0 loop_b AC 0
 Vwire loop_b ELEC 0
 
-* The loop has no DC path, so 1 Tohm from VOUT and from ELEC to vx sets its operating point, and
-* leaves its gain alone above 10 Hz.
-Rdc_out VOUT vx 1e12
-Rdc_elec ELEC vx 1e12
+* The loop has no DC path, so 10 Gohm from VOUT and from ELEC to vx sets its operating point, and
+* leaves its gain alone above 10 Hz. With 1 Tohm, vx's leakage at 70 C put VOUT 49 mV off VREF.
+Rdc_out VOUT vx 1e10
+Rdc_elec ELEC vx 1e10
 
 .control
 set num_threads=1

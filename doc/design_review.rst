@@ -109,10 +109,13 @@ Second review
        difference, divided by the gain, stays on the electrode as a new held voltage, so each pulse and
        wake-up adds a fraction of a millivolt of the same sign, and the electrode has no DC return.
      - medium
-     - Not built yet. A weak DC return of ELEC to VREF outside pulses (about 100 Mohm), and the electrode's
-       drift over thousands of pulses and wake-ups checked in the model.
-     - elec_held_shift_mv in the recovery testbench (0.45 to 0.74 mV a pulse at the three corners); pending
-       (electrode_drift)
+     - No DC return of ELEC. One to VREF would itself draw 1 nA through 100 Mohm from an electrode that
+       rests 100 mV from the bath, against the 100 pA that an idle electrode may carry. Each pulse's shift
+       relaxes instead through the electrode's own leakage (3 s), so a train settles where that leakage
+       carries off one shift per period. The model carries the shift and prints that drift for a train of
+       10 pulses per second, with the current that it drives through the electrode.
+     - elec_held_shift_mv in the recovery testbench; elec_pulse_shift_mv, elec_drift_mv and elec_drift_pa in
+       the model testbench at every corner
    * - 3
      - Into 10 kohm and 3 nF the largest current at the phase change is about 100 uA whatever the limiter
        does, so a buffer with no limiter, or one set to 200 uA, still meets stim_limit.

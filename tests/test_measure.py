@@ -66,11 +66,11 @@ class LastExit(unittest.TestCase):
         signal[(time > 2.5e-3) & (time < 2.6e-3)] = 1.52
         self.assertAlmostEqual(measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3), 1.6e-3, delta=2 * STEP)
 
-    def test_unsettled_output_fails(self):
+    def test_unsettled_output_gives_the_whole_watch(self):
         time = np.arange(0, 4e-3, STEP)
-        signal = 1.5 + decay(time, 1e-3, 0.1, 5e-3)
-        with self.assertRaises(measure.MeasureError):
-            measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3)
+        for sign in (1, -1):
+            signal = 1.5 + sign * decay(time, 1e-3, 0.1, 5e-3)
+            self.assertAlmostEqual(measure.last_exit(time, signal, 1.5, 5e-3, 1e-3, 3.9e-3), 2.9e-3, delta=STEP)
 
     def test_watch_past_the_run_fails(self):
         time = np.arange(0, 4e-3, STEP)

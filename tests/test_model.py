@@ -291,5 +291,31 @@ class BenchReaders(unittest.TestCase):
             channel.spice_number("abc")
 
 
+class ElectrodeDrift(unittest.TestCase):
+    def record(self, shifts, step=1e-5):
+        time = np.arange(0, 0.5, step)
+        pulses = np.arange(1, len(shifts) + 1) * 0.1
+        held = np.full_like(time, 0.1)
+        for start, shift in zip(pulses, shifts):
+            held[time > start + 1e-3] += shift
+        return {"time": time, "held": held, "pulses": pulses}
+
+    def test_mean_shift_and_its_steady_drift_in_both_signs(self):
+        p = parameters()
+        relaxation = p["electrode_leak_ohm"] * p["electrode_ce_f"]
+        for sign in (1, -1):
+            shift, drift, current = bench.electrode_drift(self.record([sign * 0.4e-3, sign * 0.6e-3]), p)
+            self.assertAlmostEqual(shift, sign * 0.5e-3, delta=1e-9)
+            expected = sign * 0.5e-3 / (1 - math.exp(-bench.PULSE_EVERY / relaxation))
+            self.assertAlmostEqual(drift, expected, delta=1e-9)
+            self.assertAlmostEqual(current, expected / p["electrode_leak_ohm"], delta=1e-18)
+
+    def test_pulse_without_quiet_electrode_after_it_fails(self):
+        record = self.record([0.5e-3])
+        record["pulses"] = np.array([0.495])
+        with self.assertRaises(bench.BenchError):
+            bench.electrode_drift(record, parameters())
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -94,6 +94,54 @@ class Swap(unittest.TestCase):
             settle.swap("R1 a b 1\n", "record_mode.sp", "wakeup.sp")
 
 
+class Attempts(unittest.TestCase):
+    def setUp(self):
+        self.saved = settle.run
+        self.calls = []
+
+    def tearDown(self):
+        settle.run = self.saved
+
+    def fake(self, failing):
+        def run(folder, name, title, text, newton=True):
+            self.calls.append((name, text, newton))
+            if text in failing:
+                raise settle.BenchError(f"'gmin stepping' in {name}.log")
+            return "ok", name + ".log"
+        settle.run = run
+
+    def test_second_deck_after_a_failure(self):
+        self.fake({"first"})
+        self.assertEqual(settle.attempt(".", "x", "t", [("first", True), ("second", False)]), ("ok", "x_2.log"))
+        self.assertEqual(self.calls, [("x", "first", True), ("x_2", "second", False)])
+
+    def test_first_deck_that_runs_stops_the_attempts(self):
+        self.fake(set())
+        settle.attempt(".", "x", "t", [("first", True), ("second", False)])
+        self.assertEqual(len(self.calls), 1)
+
+    def test_last_error_stands_when_every_deck_fails(self):
+        self.fake({"first", "second"})
+        with self.assertRaisesRegex(settle.BenchError, "x_2"):
+            settle.attempt(".", "x", "t", [("first", True), ("second", False)])
+
+    def test_no_run_loosens_the_configured_tolerances(self):
+        for control in (settle.RECORD_CONTROL, settle.SEED_CONTROL, settle.SETTLE_CONTROL):
+            self.assertNotIn("tol", control)
+        self.assertTrue(settle.SETTLE_ATTEMPTS[0][1], "the first settling attempt must need plain Newton")
+
+
+class Kind(unittest.TestCase):
+    def test_control_set_chooses_the_start(self):
+        self.assertIs(settle.kind(".include /b/sequencer.sp\n.include /b/board.sp\n"), settle.transient_first)
+        self.assertIs(settle.kind(".include /b/record_mode.sp\n"), settle.settle_first)
+        self.assertIs(settle.kind(".include /b/stim_controls.sp\n"), settle.seeded_first)
+
+    def test_seeded_bench_needs_one_control_set(self):
+        with self.assertRaises(settle.BenchError):
+            settle.seeded_first("stim", ".", ".include /b/board.sp\n")
+
+
 SCHEMATIC = """.subckt cap_array elec vx vout vss
 XCi1 elec vx cap_cmim w=10u l=10u
 XCi2 elec vx cap_cmim w=10u l=10u
