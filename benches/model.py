@@ -468,7 +468,7 @@ def wake_schedule(deck="wake.sp", vdd=None):
     sequencer = os.path.join(BENCHES, "sequencer.sp")
     wake = os.path.join(BENCHES, deck)
     clock = read_testbench_value(
-        sequencer, r"^Vclk\s+clk\s+0\s+PULSE\(\s*0\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s*\)", "clock")
+        sequencer, r"^Vclk\s+clk\s+0\s+SIN\(\s*\S+\s+\S+\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*\)", "clock")
     reset = read_testbench_value(sequencer, r"^Vrst\s+rst_n\s+0\s+PWL\(\s*0\s+0\s+(\S+)\s+0\s+(\S+)", "reset")
     request = read_testbench_value(wake, r"^Vwake\s+wake\s+0\s+PWL\(([^)]*)\)", "wake request")
     stop = read_testbench_value(wake, r"^tran\s+\S+\s+(\S+)", "run length")
@@ -481,9 +481,10 @@ def wake_schedule(deck="wake.sp", vdd=None):
         if not edges or edges[-1][1] != level:
             edges.append((channel.spice_number(points[index]), level))
     return {
-        # the first rising edge crosses the bridge's threshold, half the swing, half way up its ramp
-        "clock_delay": channel.spice_number(clock.group(1)) + 0.5 * channel.spice_number(clock.group(2)),
-        "clock_period": channel.spice_number(clock.group(4)),
+        # a sine about the threshold crosses it rising where its phase is a whole turn
+        "clock_delay": channel.spice_number(clock.group(2))
+        + (-channel.spice_number(clock.group(3)) / 360 % 1) / channel.spice_number(clock.group(1)),
+        "clock_period": 1 / channel.spice_number(clock.group(1)),
         "reset": 0.5 * (channel.spice_number(reset.group(1)) + channel.spice_number(reset.group(2))),
         "wake": [(t, level) for t, level in edges], "stop": channel.spice_number(stop.group(1)),
         "watch": channel.spice_number(watch.group(1)),

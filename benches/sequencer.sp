@@ -1,12 +1,13 @@
 * sequencer RTL in Icarus through d_cosim, clocked from the bench at 100 kHz
-* The clock's edges take 1 us and cross the bridge's threshold at 5 us and every 5 us after: with 1 ns
-* edges the solver took small steps after each of them, which made up nearly two thirds of a wake run's points.
+* The clock is a sine about the bridge's threshold, which it crosses rising at 5 us and every 10 us after.
+* A pulse's corners are breakpoints, and the small steps after them made up nearly two thirds of a wake
+* run's points with 1 ns edges and half of them with 1 us edges.
 
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
-.model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+.model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=20n t_fall=20n
 
-Vclk clk 0 PULSE(0 {vddd} 4.5u 1u 1u 4u 10u)
+Vclk clk 0 SIN({vddd/2} {vddd/2} 100k 0 0 180)
 Vrst rst_n 0 PWL(0 0 15u 0 15.001u {vddd})
 
 Ain [clk rst_n wake stim_req] [d_clk d_rst_n d_wake d_stim_req] to_logic

@@ -23,7 +23,10 @@ approximate start. Where ngspice's fallbacks also fail, the testbench has nothin
 
 - The stim testbench now runs through benches/settle.py like the others. Its controls moved into
   benches/stim_controls.sp, so that a run held in INIT (with the fallbacks allowed) gives the node sets
-  from which each of its three transients finds its operating point by plain Newton.
+  from which each of its three transients starts. In CI's first run with this change, slow sample 10
+  still needed gmin stepping from those node sets, which the testbench then refused. Its figure is a
+  current at ELEC that the picoamperes at vx cannot move, so gmin stepping is now allowed in the stim
+  testbench alone, and a run that fails still fails.
 - A run held in INIT whose fallbacks fail is repeated with gmin raised to 0.1 nS. It only seeds the runs
   that follow, which use the configured gmin.
 - The settling run takes steps of up to 5 us, and where it stops or needs a fallback, a second attempt
