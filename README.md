@@ -27,42 +27,37 @@ block is one SPICE subcircuit under circuits/, and circuits/channel.sp connects 
 
 ## Results
 
-Every analog figure below comes from `signoff sim signoff/channel.toml BENCH --corner C`, which simulates
-the preamplifier core extracted from its layout (capacitance only) and the other blocks as schematics.
-The nominal figures are from the circuits as committed here. The mismatch ranges of gain, psrr and
-stim_limit were run before ota_fb's splitter and sink side were opened in hold, a change that acts only
-while hold is high. The model's figures come from its own testbench (behavioural model with parameters
-from block runs at that corner), run before the sink side was opened in hold. The datasheet gives every
-figure with its run, and CI repeats every row with its samples.
+Every analog figure below comes from CI's run of `signoff run signoff/channel.toml` on a clean clone of
+the circuits and testbenches as committed here, which simulates the preamplifier core extracted from its
+layout (capacitance only) and the other blocks as schematics. CI runs psrr and stim_limit on their
+mismatch samples alone, and their nominal figures come from `signoff sim` runs of the same circuits. The
+model's figures come from its own testbench (behavioural model with parameters from block runs at that
+corner). The datasheet gives every figure with its run.
 
 | Row | Limit | tt | slow | fast | Samples |
 |---|---|---|---|---|---|
 | noise (extracted core) | at most 10 uVrms (stretch 6) | 4.23 | 3.96 | 4.69 | |
-| gain (extracted core) | 33 to 35 dB | 34.08 | 34.08 | 34.09 | 34.03 to 34.12, 30 at each corner |
+| gain (extracted core) | 33 to 35 dB | 34.08 | 34.08 | 34.09 | 34.04 to 34.11, 30 at each corner |
 | flatness, 100 Hz to 5 kHz | at most 3 dB | 0.39 | 0.43 | 0.36 | |
-| hp_corner | at most 100 Hz | 33.9 | 34.5 | 33.8 | 24.3 to 41.0 |
-| psrr at 1 kHz | at least 50 dB | 77.5 | 76.1 | 77.1 | 76.2 to 78.4, 10 at each corner |
-| wake | at most 1 ms | 0.619 | 0.623 | 0.616 | 0.616 to 0.627, 8 at tt |
-| recovery | at most 2 ms | 0.594 | 0.598 | 0.592 | 0.590 to 0.602, 8 at tt |
+| hp_corner | at most 100 Hz | 33.9 | 34.5 | 33.8 | 26.9 to 40.8 |
+| psrr at 1 kHz | at least 50 dB | 77.5 | 76.1 | 77.1 | 76.1 to 78.2, 10 at each corner |
+| wake | at most 1 ms | 0.620 | 0.624 | 0.618 | 0.616 to 0.628, 8 at tt |
+| recovery | at most 2 ms | 0.595 | 0.599 | 0.592 | 0.590 to 0.602, 8 at tt |
 | power, recording | at most 100 uW at tt | 31.0 | 28.1 | 34.0 | |
 | pd_current, worst of 0 C and 70 C | at most 1 uA | 0.38 nA | 0.12 nA | 1.59 nA | |
-| stim_limit | at most 100 uA | 84.0 | 82.0 | 85.6 | 79.4 to 88.7, 10 at each corner |
-| preamp_pm, discharge_pm, stim_pm | at least 45 deg | 89.4, 63.4, 106.8 | 89.7, 62.1, 99.6 | 89.2, 73.6, 110.9 | |
+| stim_limit | at most 100 uA | 84.0 | 82.0 | 85.6 | 79.3 to 89.1, 10 at each corner |
+| preamp_pm, discharge_pm, stim_pm | at least 45 deg | 89.4, 63.4, 106.8 | 89.7, 62.1, 99.6 | 89.2, 65.8, 110.9 | |
 | startup | at most 100 us | 13.1 | 14.7 | 13.5 | |
-| function_tt, function: tone error | at most 1 dB | 0.106 | 0.096 | 0.123 | |
-| model_wake (model) | at most 15 % | 0.12 | 0.31 | 0.11 | |
-| model_record_noise (model) | at most 10 uVrms | 4.44 | 4.16 | 4.93 | |
-| core_gain (`signoff sim signoff/preamp.toml core`) | 33 to 35 dB | | | | 34.04 to 34.10, 10 at each corner |
+| function_tt, function: tone error | at most 1 dB | 0.105 | 0.096 | 0.123 | |
+| model_wake (model) | at most 15 % | 0.013 | 0.133 | 0.051 | |
+| model_record_noise (model) | at most 10 uVrms | 4.44 | 4.16 | 4.92 | |
+| core_gain (`signoff sim signoff/preamp.toml core`) | 33 to 35 dB | | | | 34.04 to 34.10, 10 at tt in CI, and at slow and fast in earlier runs |
 | logic_bench, logic_reset, logic_verilator | 0 | 0, 0, 0 | | | |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 7998 ns, 0.175 ns | | | |
 
-Every locked row is met in these runs. In CI's run of the same circuits, one mismatch sample of gain
-(slow, sample 27) and one of stim_limit (slow, sample 6) found no operating point, so both rows stand
-in the pending list until the settling of those samples is made robust, and so do two planted faults that
-cannot be judged yet. What else is still open (the planted fault that moves a model
-figure, the electrode's drift over a train of pulses, the crossings after the last changes, and the
-discharge loop's DC point at the fast corner) stands in signoff/pending with its reason. The design notes
-in doc/failures/ describe each problem met, with its cause and fix, doc/design_review.rst holds the review
+Every locked row is met and every planted fault is caught (the datasheet lists the faults). The one item
+in signoff/pending is CI's wall time, which is over the 30 minutes that CI aims at. The design notes in
+doc/failures/ describe each problem met, with its cause and fix, doc/design_review.rst holds the review
 findings with the test or run that covers each, and doc/wake_long.md and doc/crossings.md record the runs
 made outside CI.
 
@@ -94,8 +89,9 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make check` | the tests: the sequencer testbench in Icarus with a Verilator lint, the unit tests of the measurements and the model, and `signoff run` on every configuration in signoff/ |
 
 .ci/run calls `make check` on a clean clone, then prints signoff/pending and its wall time. Its last run
-on a clean clone with 8 cores took 4314 s, well over the 30 minutes that CI aims at, mostly in the
-wake, recovery, seq and model transients of the extracted core and in the stim_limit fault's 30 runs. Longer runs
+on a clean clone with 8 cores took 2654 s, over the 30 minutes that CI aims at, mostly in the mismatch
+samples of gain, psrr and stim_limit, the wake and recovery transients of the extracted core and the
+stim_mirror_ratio fault's 30 runs (design note "CI's wall time"). Longer runs
 are make targets whose results are recorded in doc/: `make plots` (the datasheet's curves),
 `make wake-long` (wake-up after 20 ms in OFF with vx at the VDD rail) and `make crossings` (each block's
 shortest testbenches at the crossings of the ranges).

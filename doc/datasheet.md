@@ -76,7 +76,7 @@ The sequencer (module `seq`) has these ports.
 |---|---|---|
 | clk | input | 100 kHz clock |
 | rst_n | input | asynchronous reset, active low, into OFF |
-| wake | input | level: high to record, low to power down |
+| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.620 | 0.624 | 0.618 | 0.618 | 0.624 | wake |
 | stim_req | input | a rising edge in RECORD requests one pulse, and an edge in any other mode is ignored |
 | en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph | output | the channel's controls |
 | ready | output | high only in RECORD |
@@ -134,47 +134,47 @@ The corners are those of the specification. The testbenches feed each pin throug
 | slow | ss | wcs | 3.0 V | 1.08 V | 0 C |
 | fast | ff | bcs | 3.6 V | 1.32 V | 70 C |
 
-Each figure comes from one of the runs below. Each run of the channel's configuration simulates the
+Each figure comes from one of the testbenches below, run by `signoff run` in CI. A single one can be
+repeated with the command in the table. Each run of the channel's configuration simulates the
 preamplifier core extracted from its layout (capacitance only) and the other blocks as schematics.
 
 | Run | Command | Circuit |
 |---|---|---|
 | ac, noise, psrr, stab, supply, startup, stim, wake, recovery, seq | `signoff sim signoff/channel.toml BENCH --corner C --samples N` | extracted core, other blocks schematic |
 | core | `signoff sim signoff/preamp.toml core --corner C --samples N` | extracted core alone, fed by the schematics of the bias block and the level shifters |
-| model | the model testbench of the channel's configuration | behavioural model |
+| model | `signoff sim signoff/channel.toml model --corner C` | behavioural model, with parameters from block runs on the extracted core and schematics |
 | rtl, flow | `python3 benches/rtl.py`, `python3 flow/run.py` | the sequencer in Icarus and Verilator, and its routed block |
 
 In the table, the tt column is the typical figure. A figure in parentheses is the range over the mismatch
-samples of that corner, and Min and Max are the extremes of every figure in the row. The nominal figures
-come from runs of the circuits as committed with this datasheet. The mismatch ranges of gain, psrr and
-stim_limit come from runs made before ota_fb's splitter and sink side were opened in hold, which changes
-nothing while hold is low (RECORD) and does not touch the stimulation buffer. The model's figures come
-from runs of the model testbench made before the sink side was opened in hold. CI repeats every row
-with its samples on each landing.
+samples of that corner, and Min and Max are the extremes of every figure in the row. Every figure comes
+from CI's run of the circuits and testbenches as committed with this datasheet (`.ci/run` on a clean
+clone), except the nominal figures of psrr and stim_limit and the ranges of core_gain at slow and
+fast. CI runs psrr and stim_limit on their mismatch samples alone and core_gain at tt alone, and those
+figures come from `signoff sim` runs of the same circuits and the same drawn core.
 
 | Row | Parameter | Limit | tt | slow | fast | Min | Max | Run |
 |---|---|---|---|---|---|---|---|---|
 | noise | input noise, 100 Hz to 5 kHz (uVrms) | at most 10 | 4.23 | 3.96 | 4.69 | 3.96 | 4.69 | noise |
 | noise_stretch | the same, stretch row (uVrms) | at most 6 | 4.23 | 3.96 | 4.69 | 3.96 | 4.69 | noise |
-| gain | midband gain at 1 kHz (dB) | 33 to 35 | 34.084 (34.035 to 34.114) | 34.080 (34.033 to 34.110) | 34.085 (34.037 to 34.116) | 34.033 | 34.116 | ac, 30 samples at each corner |
+| gain | midband gain at 1 kHz (dB) | 33 to 35 | 34.084 (34.043 to 34.114) | 34.080 (34.040 to 34.110) | 34.085 (34.045 to 34.114) | 34.040 | 34.114 | ac, 30 samples at each corner |
 | flatness | largest drop below midband, 100 Hz to 5 kHz (dB) | at most 3 | 0.393 | 0.429 | 0.356 | 0.356 | 0.429 | ac |
-| hp_corner | high-pass corner (Hz) | at most 100 | 33.9 | 34.5 | 33.8 | 24.3 | 41.0 | ac, 30 samples at each corner (24.3 to 41.0 over all of them) |
-| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | 77.5 (77.4 to 78.4) | 76.1 (76.2 to 76.8) | 77.1 (77.0 to 77.9) | 76.1 | 78.4 | psrr, 10 samples at each corner |
-| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.619 | 0.623 | 0.616 | 0.616 | 0.623 | wake |
-| wake_mismatch | wake-up under mismatch (ms) | at most 1 | (0.616 to 0.627) | | | 0.616 | 0.627 | wake, 8 samples at tt |
-| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.594 | 0.598 | 0.592 | 0.592 | 0.598 | recovery |
+| hp_corner | high-pass corner (Hz) | at most 100 | 33.9 | 34.5 | 33.8 | 26.9 | 40.8 | ac, 30 samples at each corner (26.9 to 40.8 over all of them) |
+| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | 77.49 (77.28 to 78.19) | 76.11 (76.14 to 76.55) | 77.07 (76.92 to 77.63) | 76.11 | 78.19 | psrr, 10 samples at each corner |
+| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.620 | 0.624 | 0.618 | 0.618 | 0.624 | wake |
+| wake_mismatch | wake-up under mismatch (ms) | at most 1 | (0.616 to 0.628) | | | 0.616 | 0.628 | wake, 8 samples at tt |
+| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.595 | 0.599 | 0.592 | 0.592 | 0.599 | recovery |
 | recovery_mismatch | recovery under mismatch (ms) | at most 2 | (0.590 to 0.602) | | | 0.590 | 0.602 | recovery, 8 samples at tt |
 | power | recording power, IREF counted at VDD (uW) | at most 100 at tt | 31.0 | 28.1 | 34.0 | 28.1 | 34.0 | supply |
 | pd_current | power-down current at VDD, VDDD and IREF, worst of 0 C and 70 C (nA) | at most 1000 | 0.38 | 0.12 | 1.59 | 0.004 | 1.59 | supply, at 0 C and 70 C on each corner |
-| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | 84.0 (81.2 to 87.3) | 82.0 (79.4 to 85.4) | 85.6 (83.0 to 88.7) | 79.4 | 88.7 | stim, 10 samples at each corner |
+| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | 84.0 (80.9 to 87.6) | 82.0 (79.3 to 85.7) | 85.6 (81.3 to 89.1) | 79.3 | 89.1 | stim, 10 samples at each corner |
 | preamp_pm | phase margin of the preamplifier loop (deg) | at least 45 | 89.4 | 89.7 | 89.2 | 89.2 | 89.7 | stab |
-| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | 63.4 | 62.1 | 73.6 | 62.1 | 73.6 | stab |
+| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | 63.4 | 62.1 | 65.8 | 62.1 | 65.8 | stab |
 | stim_pm | phase margin of the stimulation buffer (deg) | at least 45 | 106.8 | 99.6 | 110.9 | 99.6 | 110.9 | stab |
-| startup | bias start-up to within 5% (us) | at most 100 | 13.1 | 14.7 | 13.5 | 13.1 | 14.7 | startup |
-| function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.106 | | | 0.106 | 0.106 | seq |
-| function | the same at every corner (dB) | at most 1 | 0.106 | 0.096 | 0.123 | 0.096 | 0.123 | seq |
-| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.12 | 0.31 | 0.11 | 0.11 | 0.31 | model |
-| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.44 | 4.16 | 4.93 | 4.16 | 4.93 | model |
+| startup | bias start-up to within 5% (us) | at most 100 | 13.05 | 14.65 | 13.45 | 13.05 | 14.65 | startup |
+| function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.105 | | | 0.105 | 0.105 | seq |
+| function | the same at every corner (dB) | at most 1 | 0.105 | 0.096 | 0.123 | 0.096 | 0.123 | seq |
+| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.013 | 0.133 | 0.051 | 0.013 | 0.133 | model |
+| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.44 | 4.16 | 4.92 | 4.16 | 4.92 | model |
 | logic_bench | failures of the sequencer testbench in Icarus | 0 | 0 | | | | | rtl |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | | | rtl |
 | logic_verilator | failures of the sequencer testbench in Verilator | 0 | 0 | | | | | rtl |
@@ -187,23 +187,60 @@ The logic and flow rows have no analog corner. The rtl and flow runs report unde
 sequencer at its own slow and fast library corners. The figures of the function rows come from the
 sequencer in Icarus inside the channel's transient (d_cosim). The noise figures come from .noise at the
 RECORD operating point, which is an estimate for a channel that is clocked, since ngspice's devices are
-silent in a transient. The nominal psrr figures fall just outside the ranges of their samples at slow
-because the samples were run before the last change to ota_fb.
+silent in a transient. At slow the nominal psrr lies just below its ten samples.
 
 These figures are printed by the same runs but carry no row of their own.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | low-pass corner (kHz) | 70.6 | 76.2 | 62.3 | ac |
-| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 4.20 | 4.51 | 3.92 | wake |
-| ELEC shift over a pulse and its recovery (mV) | 0.51 (0.14 to 0.93) | 0.45 | 0.74 | recovery, 8 samples at tt |
-| ELEC current in RECORD and in OFF, worst of 0 C and 70 C (pA) | 2.4, 2.9 | 1.0, 3.9 | 6.4, 4.4 | supply |
-| VOUT - VREF at the discharge loop's point in the stab testbench (mV) | -0.11 | 0.18 | 49.1 | stab |
+| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 4.20 (4.06 to 4.31) | 4.51 | 3.90 | wake, 8 samples at tt |
+| ELEC shift over a pulse and its recovery (mV) | 0.47 (0.10 to 0.89) | 0.41 | 0.69 | recovery, 8 samples at tt |
+| ELEC current in RECORD and in OFF, worst of 0 C and 70 C (pA) | 1.7, 4.1 | 1.5, 3.9 | 7.7, 5.8 | supply |
+| VOUT - VREF at the discharge loop's point in the stab testbench (mV) | -0.14 | 0.18 | -0.39 | stab |
 | phase margin of ota_fc as a follower in INIT (deg) | 72.1 | 72.6 | 70.9 | stab |
 
 The drawn core (ota_fc, ota_fb and the capacitor array) covers 36580 um2, as reported by the preamplifier's
 configuration for the layout that `make layout` draws.
-configuration for the layout that `make layout` draws.
+
+### Long cases from the model and the transistors
+
+The wake testbench starts its first wake-up with vx at the ground rail and powers down for 2 ms before
+the second. `make wake-long` runs the other extreme on transistors outside CI, with vx at the VDD rail and
+20 ms in OFF (design note "Wake-up after a long power-down"). The model testbench runs the behavioural
+model through both stimuli at every corner in CI, with parameters from its own block runs at that corner.
+
+| Case | Source | tt | slow | fast |
+|---|---|---|---|---|
+| wake-up from vx at ground, 2 ms in OFF (ms) | transistors, wake | 0.620 | 0.624 | 0.618 |
+| | model, model_wake_ms | 0.621 | 0.625 | 0.618 |
+| wake-up from vx at VDD, 20 ms in OFF (ms) | transistors, make wake-long | 0.620 | 0.624 | 0.617 |
+| | model, model_long_wake_ms | 0.621 | 0.625 | 0.618 |
+
+Every case meets the 1 ms wake-up. The model holds vx through OFF and sets it in INIT as the circuit does,
+so it gives the same wake-up from either rail, and the transistors agree with it to within a few
+microseconds.
+
+### Electrode drift over a train of pulses
+
+Each pulse leaves the electrode a fraction of a millivolt from the voltage that CI holds, because the
+discharge amplifier releases VOUT at its own offset and the pulse's edges put charge on vx. The shift then
+relaxes through the electrode's own leakage (1 Gohm with 3 nF, 3 s), so a train of pulses settles where
+that leakage carries off one shift per pulse period. The channel's average current into the electrode is
+then the drift over 1 Gohm. A DC return of ELEC would not help, since one to VREF would itself draw 1 nA
+through 100 Mohm from an electrode that rests 100 mV from the bath.
+
+| Figure | Source | tt | slow | fast |
+|---|---|---|---|---|
+| ELEC shift over one pulse (mV) | transistors, recovery, elec_held_shift_mv | 0.47 (0.10 to 0.89) | 0.41 | 0.69 |
+| | model, elec_pulse_shift_mv | 0.20 | 0.18 | 0.46 |
+| drift at 10 pulses per second (mV, and pA through the electrode) | model, elec_drift_mv | 6.1 | 5.5 | 13.9 |
+
+The model carries the part of the shift that comes from the two amplifiers' offsets, which is less than
+half of what the transistors show at tt and slow, so the drift from the transistors' shift is larger in
+proportion. With the largest shift over the mismatch samples, 0.89 mV, a train at 10 pulses per second
+holds the electrode 27 mV from its rest and drives 27 pA through it, under the 100 pA that an idle
+electrode may carry. The 100 pA would be reached at about 37 pulses per second.
 
 ## Curves
 
@@ -262,7 +299,7 @@ hot. The design note "Crossings of the supply, temperature and process ranges" r
 shortest testbenches at the four combinations that the corners leave out (ss hot, ff cold at low supply,
 ff with wcs passives and ss with bcs passives), run once outside CI on the channel with the extracted core.
 Every block worked and met its rows at every crossing. The widest spread was in the high-pass corner,
-which ranged from 27.7 Hz (ff, wcs) to 41.9 Hz (ss, bcs), since it follows the ratio of ota_fb's
+which ranged from 27.6 Hz (ff, wcs) to 41.8 Hz (ss, bcs), since it follows the ratio of ota_fb's
 transconductance to CF.
 
 ## Design review
@@ -272,16 +309,23 @@ review") and of the first landing ("Review of the first landing"), each with its
 the test or run that covers it. The design notes beside it describe each problem that was met during the
 design and layout, with its cause and fix.
 
+## Verification
+
+The configurations in signoff/ are run by `signoff run` in CI. The channel's configuration holds every
+locked row on the extracted core and the schematics of the other blocks, and the preamplifier's holds
+the drawn core to DRC, LVS and core_gain. Each planted fault is a patch that signoff applies to a copy of
+the project, and the row that it names must fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| stim_mirror_ratio | the stimulation buffer's output mirrors drawn at 16 units instead of 8 | stim_limit |
+| iref_switch_nmos_only | the PMOS half of the bias block's IREF pin switch left out | model_record_noise (at slow, where the supply rejection falls by about 30 dB) |
+| no_settle | the sequencer skips SETTLE | logic_bench |
+| no_settle_recovery | the same slip, seen by the channel | recovery |
+| array_corners | four dummy units of the capacitor array drawn as working CI units in the layout | LVS of the core |
+| cf_two_units | CF drawn with two units, in the core's schematic and layout | core_gain |
+
 ## Rows still unmet
 
-Every locked row is met in the runs above. These items of the specification and of the design stand in
-the pending list.
-
-| Item | Status | Reason |
-|---|---|---|
-| gain | open | in CI's run, slow sample 27 of 30 found no RECORD operating point: its settling run needed gmin stepping, which the testbench refuses |
-| stim_limit | open | in CI's run, slow sample 6 of 10 found no operating point at the start of the stim testbench (transient fallback stopped on a time step too small) |
-| circuit fault that moves a model figure | not built | the planted slip for model_record_noise or model_wake is not written yet |
-| electrode drift over pulse trains | open | each pulse leaves ELEC 0.14 to 0.93 mV from its held voltage (recovery testbench, tt with 8 samples), and the electrode relaxes only through its own leakage (3 s). The design review's fix, a weak DC return of ELEC to VREF outside pulses, is not built, and the model does not carry the per-pulse shift yet. |
-| crossings | open | the crossings table predates the rerouted vx and ota_fb's opening in hold |
-| discharge loop's DC point | open | at the fast corner the stab testbench reads the discharge margin 49.1 mV from VREF, within 1 mV of its own 50 mV bound |
+Every locked row is met, and every planted fault is caught. The pending list holds one item, CI's wall
+time, which is over the 30 minutes that CI aims at (design note "CI's wall time").

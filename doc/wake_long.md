@@ -15,15 +15,15 @@ one `signoff sim benches/long.toml wake_long --corner C --samples 0` at each cor
 
 | Corner | wake_ms | elec_shift_mv | VOUT - VREF at the RECORD point |
 |---|---|---|---|
-| tt | 0.620 | 1.11 | -0.79 mV |
-| slow | 0.624 | 1.51 | -0.70 mV |
-| fast | 0.617 | 0.65 | -0.57 mV |
+| tt | 0.620 | 1.11 | -0.78 mV |
+| slow | 0.624 | 1.51 | -0.69 mV |
+| fast | 0.617 | 0.63 | -0.57 mV |
 
 Every case meets the specification's 1 ms wake-up, and the electrode moves by far less than the 10 mV that
 the testbenches allow, because INIT sets vx through the switch across CF while the electrode is undriven.
 The behavioural model runs the same stimulus at every corner in CI's model testbench (model_long_wake_ms),
 and the datasheet sets both side by side.
 
-These runs used the circuits with ota_fb's splitter and sink side opened in hold and the bench clock with
-1 us edges (benches/sequencer.sp). Before the splitter was clamped in hold the same runs gave 0.549 ms at
+These runs used the circuits and testbenches as committed with this note, the bench clock a sine
+(benches/sequencer.sp). Before the splitter was clamped in hold the same runs gave 0.549 ms at
 every corner, with ELEC shifts of 1.63, 1.98 and 1.21 mV.

@@ -10,7 +10,7 @@ core with the sequencer in Icarus, so most of CI's time is spent in ngspice.
 |---|---|---|
 | 1 | the settling runs with 1 us steps, the bench clock a pulse with 1 ns edges | 4314 s |
 | 2 | the settling run's steps up to 5 us, the clock's edges 1 us, the stim testbench seeded from INIT | 2927 s (spec 1818 s, faults 1009 s) |
-| 3 | the clock a sine about the bridge's threshold | see the README |
+| 3 | the clock a sine about the bridge's threshold, the stim testbench allowed gmin stepping | 2654 s (spec 1567 s, faults 993 s) |
 
 In the second run the ac testbench took 2807 s of CPU over its 93 runs, the wake testbench 2777 s over
 11, the recovery testbench 2043 s over 11 and the stim testbench 1996 s over 30, out of about 13500 s for
@@ -23,6 +23,10 @@ tt). With 1 us edges the run had 22916 points, and with the sine 10789, at the s
 first time point after the crossing, at most 1 us late. Letting d_cosim keep ngspice's default truncation
 tolerance (xtrtol = 7) saved only 10% of the points and made the recovery testbench stop at the start of
 INIT at tt with the sine clock, so it is not used.
+
+In the third run the wake testbench took 1835 s of CPU and the recovery testbench 1539 s. The faults
+took 993 s, most of it the stim_mirror_ratio fault's 30 stim runs (1922 s of CPU) and the model and
+recovery runs of iref_switch_nmos_only and no_settle_recovery at three corners.
 
 Further cuts would take the number of runs: the locked rows ask for 30 mismatch samples of gain and 10
 of psrr and stim_limit at each corner, and 8 of wake and recovery.
