@@ -65,8 +65,9 @@ First review
      - The discharge loop has no DC path, so a plain operating point leaves ota_fc or ELEC clipped and the
        phase margin is read around a saturated amplifier.
      - medium
-     - The stab testbench closes the loop at DC with 1 Tohm from VOUT and from ELEC to vx, and prints
-       VOUT - VREF at its operating point.
+     - The stab testbench closes the loop at DC with 10 Gohm from VOUT and from ELEC to vx, and prints
+       VOUT - VREF at its operating point (1 Tohm let vx's leakage at 70 C move it by 49 mV, design note
+       "Discharge loop's operating point at 70 C").
      - discharge_pm, with discharge_vout_minus_vref_v in the stab log
    * - 7
      - At fHP = 60 Hz the feedback OTA contributes 4.35 uV and the noise misses the 6 uV stretch.
