@@ -260,7 +260,7 @@ def stim(wave, values):
     return {"ipeak_ua": 1e6 * max(peaks)}
 
 
-BENCHES = {"seq": seq, "startup": startup, "stim": stim}
+BENCHES = {"seq": seq, "startup": startup}
 
 
 def main(argv):
@@ -269,7 +269,7 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        wave = read_wave(os.path.join(folder, "wave.txt")) if argv[1] != "stim" else {}
+        wave = read_wave(os.path.join(folder, "wave.txt"))
         values = read_values(os.path.join(folder, "values.txt"))
         figures = BENCHES[argv[1]](wave, values)
     except (MeasureError, KeyError, OSError) as error:
