@@ -22,7 +22,9 @@ tt). With 1 us edges the run had 22916 points, and with the sine 10789, at the s
 1 us (0.6198 and 0.6195 ms). The sine has no breakpoints, so each clock edge reaches the sequencer at the
 first time point after the crossing, at most 1 us late. Letting d_cosim keep ngspice's default truncation
 tolerance (xtrtol = 7) saved only 10% of the points and made the recovery testbench stop at the start of
-INIT at tt with the sine clock, so it is not used.
+INIT at tt with the sine clock, so it is not used. The bridges' output edges were lengthened from 1 ns to
+20 ns while that stop was being found, and they stay so. With them the tt wake run in the model
+testbench had 12998 points and gave 0.6204 ms.
 
 In the third run the wake testbench took 1835 s of CPU and the recovery testbench 1539 s. The faults
 took 993 s, most of it the stim_mirror_ratio fault's 30 stim runs (1922 s of CPU) and the model and
