@@ -252,12 +252,36 @@ def startup(wave, values):
     return {"bias_settle_us": 1e6 * max(settle_time(time, wave[name], enables[0], 0.05) for name in branches)}
 
 
+STIM_LOADS = ("electrode", "1k", "100")
+# least current that a phase into a shunt must carry at its end to count as driven
+DRIVEN_A = 10e-6
+
+
 def stim(wave, values):
-    """Largest current at the electrode pin over every load that the deck applied."""
-    peaks = [abs(value) for name, value in values.items() if name.startswith("ielec_")]
-    if not peaks:
-        raise MeasureError("no electrode currents")
-    return {"ipeak_ua": 1e6 * max(peaks)}
+    """Largest current at the electrode pin over every load that the deck applied. A run counts only if the
+    buffer drove: ELEC ends each phase within 50 mV of VSTP and VSTN on the electrode alone, and each phase
+    into a shunt ends with at least 10 uA of the phase's sign."""
+    peaks = []
+    for load in STIM_LOADS:
+        for edge in ("high", "low"):
+            name = f"ielec_{load}_{edge}"
+            if name not in values:
+                raise MeasureError(f"no {name}")
+            peaks.append(abs(values[name]))
+    for phase, level in (("pos", PULSE_V), ("neg", -PULSE_V)):
+        name = f"level_electrode_{phase}"
+        if name not in values:
+            raise MeasureError(f"no {name}")
+        if abs(values[name] - level) > PULSE_TOLERANCE_V:
+            raise MeasureError(f"{name} = {values[name]:.4g} V, not within {PULSE_TOLERANCE_V} V of {level} V")
+        for load in STIM_LOADS[1:]:
+            name = f"drive_{load}_{phase}"
+            if name not in values:
+                raise MeasureError(f"no {name}")
+            if not math.copysign(1, level) * values[name] >= DRIVEN_A:
+                raise MeasureError(f"{name} = {values[name]:.4g} A: the buffer did not drive the {load} load")
+    return {"ipeak_ua": 1e6 * max(peaks),
+            "pulse_pos_v": values["level_electrode_pos"], "pulse_neg_v": values["level_electrode_neg"]}
 
 
 BENCHES = {"seq": seq, "startup": startup}

@@ -24,7 +24,8 @@ GROUPS = {"stab": ("stab_preamp", "stab_init", "stab_discharge", "stab_stim")}
 SETTLED = ("wake", "wake_long", "recovery")
 MAX_OFFSET_V = 0.05
 FALLBACKS = ("singular matrix", "gmin stepping", "source stepping", "transient op")
-FAILURES = ("timestep too small", "error", "fatal", "no convergence", "unable to open", "mismatched")
+FAILURES = ("timestep too small", "error", "fatal", "no convergence", "unable to open", "mismatched",
+            "iteration limit reached", "simulation(s) aborted", "solution failed")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 INITIAL = re.compile(r"^\.ic\s.*$\n?", re.M | re.I)
@@ -334,6 +335,33 @@ def seeded_first(bench, folder, text):
     return getattr(measure, bench)({}, measure.read_values(os.path.join(folder, "values.txt")))
 
 
+def probe_cell(netlist, folder):
+    """The core with vx as one more port (preamp_probe), so that a deck can reach vx. Works on the extracted
+    core and on the schematic alike, since both name the node vx."""
+    with open(netlist) as handle:
+        text = handle.read()
+    found = re.search(r"^\.subckt\s+preamp\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b[^\n]*$", text,
+                      re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit preamp in {netlist}")
+    ports = found.group(1).replace("\n+", " ").split()
+    if "vx" in [port.lower() for port in ports]:
+        raise BenchError("vx is already a port of preamp")
+    if not re.search(r"\bvx\b", found.group(2), re.I):
+        raise BenchError(f"no node vx inside preamp in {netlist}")
+    path = os.path.join(folder, "preamp_probe.sp")
+    with open(path, "w") as handle:
+        handle.write(f".subckt preamp_probe {' '.join(ports)} vx\n{found.group(2)}.ends preamp_probe\n")
+    return path
+
+
+def with_probe(text, folder):
+    """A deck that instantiates preamp_probe gets its definition from the netlist that signoff gives."""
+    if not re.search(r"^x\S*\s.*\bpreamp_probe\s*$", text, re.M | re.I):
+        return text
+    return f".include {probe_cell(os.environ['SIGNOFF_NETLIST'], folder)}\n" + text
+
+
 def kind(text):
     """How a testbench reaches its operating point, from the control set that it includes."""
     names = included(text)
@@ -356,7 +384,7 @@ def main(argv):
                 raise BenchError(f"{name} is not set")
         figures = {}
         for deck in GROUPS.get(bench, (bench,)):
-            text = body(os.path.join(BENCHES, deck + ".sp"))
+            text = with_probe(body(os.path.join(BENCHES, deck + ".sp")), folder)
             found = kind(text)(deck, folder, text)
             if deck != bench:
                 # each deck of a group reports under its own prefix, so that no figure is overwritten

@@ -27,7 +27,7 @@ Rc_stim_ph 0 stim_ph 2k
 
 .save v(en_bias) v(vddd)
 .save @n.xch.xbias.xmca.nsg13_hv_nmos[ids] @n.xch.xbias.xmcb.nsg13_hv_nmos[ids]
-.save @n.xch.xbias.xmcd.nsg13_hv_nmos[ids]
+.save @n.xch.xbias.xmcd1.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ let vddd_level = v(vddd)[length(v(vddd)) - 1]
 echo "vddd $&vddd_level" > values.txt
 let ib_fc = @n.xch.xbias.xmca.nsg13_hv_nmos[ids]
 let ib_dis = @n.xch.xbias.xmcb.nsg13_hv_nmos[ids]
-let ib_fb = @n.xch.xbias.xmcd.nsg13_hv_nmos[ids]
+let ib_fb = @n.xch.xbias.xmcd1.nsg13_hv_nmos[ids]
 linearize v(en_bias) ib_fc ib_dis ib_fb
 wrdata wave.txt v(en_bias) ib_fc ib_dis ib_fb
 .endc

@@ -19,9 +19,18 @@ XMB dis_m ref_m vss vss sg13_hv_nmos w=4u l=10u
 XMCC ib_stim ref_c stim_m vss sg13_hv_nmos w=4u l=10u
 XMC stim_m ref_m vss vss sg13_hv_nmos w=4u l=10u
 
-* 100 nA for the feedback OTA: a tenth of the unit's W/L, made long rather than narrow to keep the ratio
-XMCD ib_fb ref_c fb_m vss sg13_hv_nmos w=1u l=25u
-XMD fb_m ref_m vss vss sg13_hv_nmos w=1u l=25u
+* 100 nA for the feedback OTA: a tenth of the unit's W/L, made long rather than narrow to keep the ratio.
+* Each 25 um device is a stack of five, since the PSP cards end at L = 10 um.
+XMCD1 ib_fb ref_c fb_c1 vss sg13_hv_nmos w=1u l=5u
+XMCD2 fb_c1 ref_c fb_c2 vss sg13_hv_nmos w=1u l=5u
+XMCD3 fb_c2 ref_c fb_c3 vss sg13_hv_nmos w=1u l=5u
+XMCD4 fb_c3 ref_c fb_c4 vss sg13_hv_nmos w=1u l=5u
+XMCD5 fb_c4 ref_c fb_m vss sg13_hv_nmos w=1u l=5u
+XMD1 fb_m ref_m fb_1 vss sg13_hv_nmos w=1u l=5u
+XMD2 fb_1 ref_m fb_2 vss sg13_hv_nmos w=1u l=5u
+XMD3 fb_2 ref_m fb_3 vss sg13_hv_nmos w=1u l=5u
+XMD4 fb_3 ref_m fb_4 vss sg13_hv_nmos w=1u l=5u
+XMD5 fb_4 ref_m vss vss sg13_hv_nmos w=1u l=5u
 
 * release: gates to vss so that no output conducts
 XMOFFC ref_c en_n vss vss sg13_hv_nmos w=0.3u l=0.45u

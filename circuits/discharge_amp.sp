@@ -15,10 +15,16 @@ XM1 n1 inp tail tail sg13_hv_pmos w=16u l=8u ng=2       ; strong inversion, gm n
 XM2 n2 inn tail tail sg13_hv_pmos w=16u l=8u ng=2
 
 * NMOS mirrors
-XM3 n1 n1 vss vss sg13_hv_nmos w=2.6u l=18u ng=1       ; long for offset, Vgs low enough that the pair still steers 10 uA with VOUT low
-XM5 out n1 vss vss sg13_hv_nmos w=2.6u l=18u ng=1
-XM4 n2 n2 vss vss sg13_hv_nmos w=2.6u l=18u ng=1
-XM6 n3 n2 vss vss sg13_hv_nmos w=2.6u l=18u ng=1
+* Each is two of 9 um in series, 18 um in all, long for offset with a Vgs low enough that the pair still
+* steers 10 uA with VOUT low. The PSP cards end at L = 10 um.
+XM3A n1 n1 m3 vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM3B m3 n1 vss vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM5A out n1 m5 vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM5B m5 n1 vss vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM4A n2 n2 m4 vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM4B m4 n2 vss vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM6A n3 n2 m6 vss sg13_hv_nmos w=2.6u l=9u ng=1
+XM6B m6 n2 vss vss sg13_hv_nmos w=2.6u l=9u ng=1
 
 * PMOS mirror
 XM7 n3 n3 vdd vdd sg13_hv_pmos w=3u l=8u ng=1

@@ -1,9 +1,10 @@
 // Wake and stimulation sequencer of the recording channel.
 // A wake request powers the channel up through BIAS, INIT, RESTORE and SETTLE into RECORD, and a rising edge of
-// stim_req in RECORD runs a biphasic pulse followed by DISCHARGE and SETTLE. Every control edge that could
-// disturb the charge held on the preamplifier's input is broken before the next one is made, one cycle apart.
-// Once a sequence has started it always runs to the end of SETTLE, and only then goes to RECORD or OFF, so a
-// request in the wrong mode never leaves the electrode half discharged.
+// stim_req in RECORD runs a biphasic pulse followed by DISCHARGE and SETTLE. hold rises a cycle before en_amp
+// falls, stim_en falls a cycle before en_amp and dis rise, and dis falls a cycle before hold is released.
+// Edges that share a clock (BIAS to INIT, the start of STIM_POS, the end of DISCHARGE) come while INIT sets
+// vx or hold keeps ota_fb off it. Once a sequence has started it always runs to the end of SETTLE, and only
+// then goes to RECORD or OFF, so a request in the wrong mode never leaves the electrode half discharged.
 `timescale 1ns / 1ps
 
 module seq #(
@@ -47,8 +48,21 @@ module seq #(
     OFF_START      // hold rises before en_amp falls
   } mode_t;
 
+  // Counter as wide as the longest duration needs
+  localparam int unsigned LONGEST_A = BIAS_CYCLES > INIT_CYCLES ? BIAS_CYCLES : INIT_CYCLES;
+  localparam int unsigned LONGEST_B = RESTORE_CYCLES > SETTLE_CYCLES ? RESTORE_CYCLES : SETTLE_CYCLES;
+  localparam int unsigned LONGEST_C = STIM_CYCLES > DISCHARGE_CYCLES ? STIM_CYCLES : DISCHARGE_CYCLES;
+  localparam int unsigned LONGEST_AB = LONGEST_A > LONGEST_B ? LONGEST_A : LONGEST_B;
+  localparam int unsigned LONGEST = LONGEST_AB > LONGEST_C ? LONGEST_AB : LONGEST_C;
+  localparam int unsigned COUNT_BITS = LONGEST > 2 ? $clog2(LONGEST) : 1;
+
+  if (BIAS_CYCLES == 0 || INIT_CYCLES == 0 || RESTORE_CYCLES == 0 || SETTLE_CYCLES == 0 ||
+      STIM_CYCLES == 0 || DISCHARGE_CYCLES == 0) begin : zero_duration
+    $fatal(1, "every duration must be at least one cycle");
+  end
+
   mode_t mode, mode_next;
-  logic [5:0] count, count_next;
+  logic [COUNT_BITS-1:0] count, count_next;
 
   // Input synchronisers
   logic [1:0] wake_sync, stim_sync;
@@ -71,13 +85,13 @@ module seq #(
   assign stim_edge  = stim_sync[1] & ~stim_last;
 
   // Next mode
-  function automatic logic [5:0] cycles(input int unsigned n);
-    return 6'(n - 1);
+  function automatic logic [COUNT_BITS-1:0] cycles(input int unsigned n);
+    return COUNT_BITS'(n - 1);
   endfunction
 
   always_comb begin
     mode_next  = mode;
-    count_next = (count == 0) ? 6'd0 : count - 6'd1;
+    count_next = (count == 0) ? '0 : count - 1'b1;
 
     case (mode)
       OFF:

@@ -232,10 +232,45 @@ class Startup(unittest.TestCase):
             self.assertAlmostEqual(figure, 10 * math.log(20), delta=0.2)
 
 
+def stim_values(**changes):
+    values = {}
+    for load in ("electrode", "1k", "100"):
+        values.update({f"ielec_{load}_high": 80e-6, f"ielec_{load}_low": -80e-6,
+                       f"drive_{load}_pos": 80e-6, f"drive_{load}_neg": -80e-6})
+    values.update(level_electrode_pos=0.499, level_electrode_neg=-0.498, drive_electrode_pos=1e-9,
+                  drive_electrode_neg=-1e-9)
+    values.update(changes)
+    return values
+
+
 class Stim(unittest.TestCase):
     def test_largest_magnitude_in_both_orders(self):
-        for values in ({"ielec_a": 80e-6, "ielec_b": -95e-6}, {"ielec_a": -95e-6, "ielec_b": 80e-6}):
+        for first, second in ((80e-6, -95e-6), (-95e-6, 80e-6)):
+            values = stim_values(ielec_1k_high=first, ielec_100_low=second)
             self.assertAlmostEqual(measure.stim({}, values)["ipeak_ua"], 95.0)
+
+    def test_levels_are_reported_with_their_signs(self):
+        figures = measure.stim({}, stim_values())
+        self.assertAlmostEqual(figures["pulse_pos_v"], 0.499)
+        self.assertAlmostEqual(figures["pulse_neg_v"], -0.498)
+
+    def test_every_current_must_be_present(self):
+        for name in ("ielec_electrode_high", "ielec_1k_low", "ielec_100_high"):
+            values = stim_values()
+            del values[name]
+            with self.assertRaises(measure.MeasureError):
+                measure.stim({}, values)
+
+    def test_electrode_level_off_or_swapped_fails(self):
+        for changes in ({"level_electrode_pos": 0.42}, {"level_electrode_neg": -0.25},
+                        {"level_electrode_pos": -0.5, "level_electrode_neg": 0.5}):
+            with self.assertRaises(measure.MeasureError):
+                measure.stim({}, stim_values(**changes))
+
+    def test_undriven_shunt_fails(self):
+        for changes in ({"drive_1k_pos": 2e-6}, {"drive_100_neg": 80e-6}, {"drive_100_pos": -80e-6}):
+            with self.assertRaises(measure.MeasureError):
+                measure.stim({}, stim_values(**changes))
 
 
 class Files(unittest.TestCase):
@@ -260,9 +295,17 @@ class Files(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
     def test_garbled_value_fails(self):
-        result = self.run_main("stim", None, "ielec_a 8e-5x\n")
+        text = "time v(en_bias) ib_a\n" + "\n".join(f"{t:.9g} {1.2 * (t > 10e-6)} {1e-6 * (t > 12e-6)}"
+                                                      for t in np.arange(0, 50e-6, 1e-6))
+        result = self.run_main("startup", text, "vddd 1.2x\n")
         self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("ipeak_ua", result.stdout)
+        self.assertNotIn("bias_settle_us", result.stdout)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "values.txt")
+            with open(path, "w") as handle:
+                handle.write("ielec_electrode_high 8e-5x\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_values(path)
 
     def test_missing_value_fails(self):
         text = "time v(en_bias) ib_a\n" + "\n".join(f"{t:.9g} {1.2 * (t > 10e-6)} {1e-6 * (t > 12e-6)}"

@@ -52,6 +52,13 @@ class NewtonPoint(unittest.TestCase):
     def test_fallback_allowed_where_asked(self):
         settle.check_log("Note: Transient op started\n" + GOOD, "log", newton=False)
 
+    def test_aborted_run_fails_either_way(self):
+        for note in ("Warning: iteration limit reached", "run simulation(s) aborted",
+                     "tran: solution failed"):
+            for newton in (True, False):
+                with self.assertRaises(settle.BenchError):
+                    settle.check_log(note + "\n" + GOOD, "log", newton)
+
     def test_stalled_run_fails_either_way(self):
         for newton in (True, False):
             with self.assertRaises(settle.BenchError):
@@ -197,6 +204,43 @@ class Main(unittest.TestCase):
                 os.environ.clear()
                 os.environ.update(saved)
 
+
+
+NETLIST = """* extracted core
+.subckt preamp elec vout vref
++ vdd vss
+XC1 elec vx cap_cmim w=10u l=10u
+XM1 vout vref vx vss sg13_hv_nmos w=1u l=1u
+.ends preamp
+"""
+
+
+class Probe(unittest.TestCase):
+    def probe(self, netlist):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "netlist.sp")
+            with open(path, "w") as handle:
+                handle.write(netlist)
+            with open(settle.probe_cell(path, folder)) as handle:
+                return handle.read()
+
+    def test_vx_becomes_the_last_port(self):
+        text = self.probe(NETLIST)
+        self.assertTrue(text.startswith(".subckt preamp_probe elec vout vref vdd vss vx\n"))
+        self.assertIn("XM1 vout vref vx vss", text)
+        self.assertTrue(text.rstrip().endswith(".ends preamp_probe"))
+
+    def test_missing_core_or_node_fails(self):
+        for netlist in (NETLIST.replace("preamp", "core"), NETLIST.replace(" vx ", " vy ")):
+            with self.assertRaises(settle.BenchError):
+                self.probe(netlist)
+
+    def test_vx_already_a_port_fails(self):
+        with self.assertRaises(settle.BenchError):
+            self.probe(NETLIST.replace("vref\n+", "vref vx\n+"))
+
+    def test_deck_without_the_probe_is_unchanged(self):
+        self.assertEqual(settle.with_probe("XDIS a b c discharge_amp\n", "."), "XDIS a b c discharge_amp\n")
 
 if __name__ == "__main__":
     unittest.main()

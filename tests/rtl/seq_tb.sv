@@ -110,6 +110,35 @@ module seq_tb;
     if (dut.mode != dut.OFF || en_bias) fail($sformatf("not parked in OFF after wake fell in %s", name));
   endtask
 
+  // A reset in the named mode must give OFF's outputs at once, with no unknown, and the next wake-up must
+  // run from BIAS through INIT into RECORD.
+  task automatic reset_in(input string name, input bit with_pulse, input bit wake_drop);
+    reset();
+    wake = 1'b1;
+    if (with_pulse) begin
+      wait_mode("RECORD", 200);
+      pulse_request();
+    end
+    if (wake_drop) begin
+      wait_mode("RECORD", 200);
+      wake = 1'b0;
+    end
+    wait_mode(name, 400);
+    #2500 rst_n = 1'b0;
+    #1;
+    if ((^{en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready}) === 1'bx)
+      fail($sformatf("unknown output after a reset in %s", name));
+    if ({en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph, ready} !== 9'b000100000)
+      fail($sformatf("a reset in %s did not give OFF's outputs at once", name));
+    #20000;
+    rst_n = 1'b1;
+    wake = 1'b1;
+    wait_mode("BIAS", 10);
+    wait_mode("INIT", 10);
+    wait_mode("RECORD", 200);
+    if (!ready) fail($sformatf("no RECORD after a reset in %s", name));
+  endtask
+
   initial begin
     // reset values, with rst_n going from unknown to low. Verilator has no unknown, so there rst_n
     // starts high to give the asynchronous reset an edge.
@@ -172,6 +201,22 @@ module seq_tb;
     wake_falls_in("STIM_END", 1);
     wake_falls_in("DISCHARGE", 1);
     wake_falls_in("DISCHARGE_END", 1);
+
+    // reset in every mode
+    reset_in("BIAS", 0, 0);
+    reset_in("INIT", 0, 0);
+    reset_in("INIT_END", 0, 0);
+    reset_in("RESTORE", 0, 0);
+    reset_in("RESTORE_END", 0, 0);
+    reset_in("SETTLE", 0, 0);
+    reset_in("RECORD", 0, 0);
+    reset_in("OFF_START", 0, 1);
+    reset_in("STIM_START", 1, 0);
+    reset_in("STIM_POS", 1, 0);
+    reset_in("STIM_NEG", 1, 0);
+    reset_in("STIM_END", 1, 0);
+    reset_in("DISCHARGE", 1, 0);
+    reset_in("DISCHARGE_END", 1, 0);
 
     // short wake request: the sequence runs to the end of SETTLE, then powers down
     reset();
