@@ -53,9 +53,9 @@ wake-long: setup rtl layout
 	for corner in tt slow fast; do signoff sim benches/long.toml wake_long --corner $$corner --samples 0 --out $(BUILD)/long/$$corner; done
 
 # each block's shortest testbench at the crossings of the ranges that the corners leave out
-CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs
+CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs ss_shift
 crossings: setup rtl layout
-	for corner in $(CROSSINGS); do for bench in ac noise stab stim startup supply; do \
+	for corner in $(CROSSINGS); do for bench in ac noise psrr stab stim startup supply wake recovery; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$$corner/$$bench; \
 	done; done
 

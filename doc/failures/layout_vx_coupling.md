@@ -12,7 +12,7 @@ recovery testbenches with the extracted core.
 
 vx left ota_fb on a Metal3 track of the bus between its two rows, beside the tracks of fast_n, hold,
 the mirror top and split, and its lines ran over the gates of the splitter. Every one of those swings
-by volts or by n UT ln(190) at the handover edges, and 0.1 fC on vx is 1 mV at VOUT. The extracted
+by volts or by n UT ln(190) at the handover edges, and 0.15 fC on vx is 1 mV at VOUT (CF is about 150 fF). The extracted
 coupling from those lines added more charge than xlag was sized to return.
 
 ## Fix

@@ -3,7 +3,7 @@
 ota_fb sets the high-pass corner with a normal tail of about 0.9 nA, and SETTLE runs it with a fast tail
 190 times larger. When fast falls, VOUT must stay where the fast loop left it, so the OTA's offset may not
 change between the two tails and the switch may not leave charge on vx. The budget at the end of SETTLE
-is 1.5 mV at VOUT for the offset change and 1.0 mV (0.1 fC on vx) for the charge.
+is 1.5 mV at VOUT for the offset change and 1.0 mV (0.15 fC on vx, with CF of about 150 fF) for the charge.
 
 ## What was seen
 
