@@ -11,12 +11,15 @@ XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp init hold fast dis s
 Vwake wake 0 PWL(0 0 0.1m 0 0.100001m {vddd})
 Vstim stim_req 0 PWL(0 0 3.1m 0 3.100001m {vddd} 3.2m {vddd} 3.200001m 0)
 
+* the nodes that the figures read
+.save v(vout) v(elec) v(bath) v(wake) v(stim_en) v(stim_ph) v(vddd)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1u 7.8m
+tran 1u 7.8m 0 2u
 let vddd_level = v(vddd)[length(v(vddd)) - 1]
 echo "vddd $&vddd_level" > values.txt
 echo "wake_delay 1e-3" >> values.txt

@@ -30,6 +30,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 INITIAL = re.compile(r"^\.ic\s.*$\n?", re.M | re.I)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$\n?", re.M | re.S | re.I)
+SAVE = re.compile(r"^\.save\s.*$\n?", re.M | re.I)
 
 CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim_ph")
 MODE_START = ("800u", "800.001u")
@@ -109,9 +110,15 @@ def swap(text, old, new):
     return pattern.sub(".include " + os.path.join(BENCHES, new), text)
 
 
+def without_analyses(text):
+    """The deck's circuit alone. Its .save lines go with its analyses, because another analysis reads
+    other nodes."""
+    return SAVE.sub("", CONTROL.sub("", inline(text)))
+
+
 def with_control(text, control):
     """The deck's circuit with its own analyses, also those of included files, replaced."""
-    return CONTROL.sub("", inline(text)) + control
+    return without_analyses(text) + control
 
 
 def without_initial_conditions(text):
@@ -292,7 +299,7 @@ def record_point(bench, folder, text):
     except BenchError as error:
         print(f"{bench}: no RECORD point from the transient's end ({error}); settling through the wake-up",
               file=sys.stderr)
-    return settle_first("record", folder, CONTROL.sub("", deck) + RECORD_CONTROL)
+    return settle_first("record", folder, without_analyses(deck) + RECORD_CONTROL)
 
 
 def transient_first(bench, folder, text):
@@ -357,7 +364,7 @@ def probe_cell(netlist, folder):
 
 def with_probe(text, folder):
     """A deck that instantiates preamp_probe gets its definition from the netlist that signoff gives."""
-    if not re.search(r"^x\S*\s.*\bpreamp_probe\s*$", text, re.M | re.I):
+    if not re.search(r"^x\S*\s.*\bpreamp_probe\s*$", re.sub(r"\n\+", " ", text), re.M | re.I):
         return text
     return f".include {probe_cell(os.environ['SIGNOFF_NETLIST'], folder)}\n" + text
 

@@ -1,11 +1,38 @@
-* stab_discharge: loop gain of the discharge loop in DISCHARGE, Tian probe at the discharge amplifier's output
+* stab_discharge: loop gain of the discharge loop in DISCHARGE on the drawn core, Tian probe at ELEC
 .include board.sp
 .include supplies.sp
 .include discharge_mode.sp
-.include loop_replica.sp
 
 Vsig esrc bath DC 0.1
-XREP ELEC VOUT vx VREF IREF VDD VDDD 0 en_bias en_amp init hold fast dis VOUT loop_a loop_replica
+
+* level shifters and bias as in the channel
+XLS1 en_bias en_bias_h en_bias_hn VDDD VDD 0 level_shifter
+XLS2 en_amp en_amp_h en_amp_hn VDDD VDD 0 level_shifter
+XLS8 init init_h init_hn VDDD VDD 0 level_shifter
+XLS3 hold hold_h hold_hn VDDD VDD 0 level_shifter
+XLS4 fast fast_h fast_hn VDDD VDD 0 level_shifter
+XLS5 dis dis_h dis_hn VDDD VDD 0 level_shifter
+XLS6 stim_en stim_en_h stim_en_hn VDDD VDD 0 level_shifter
+XLS7 stim_ph stim_ph_h stim_ph_hn VDDD VDD 0 level_shifter
+XBIAS IREF VDD 0 en_bias_h en_bias_hn ib_fc ib_fb ib_dis ib_stim bias
+
+* The core is the drawn one wherever the configuration gives a layout. The loop is broken at ELEC,
+* the core's own pin, between the discharge amplifier's output (loop_a) and the electrode (loop_b).
+XPRE ELEC VOUT VREF VDD 0 ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_hn hold_h hold_hn fast_h
++ fast_hn vx preamp_probe
+XDIS VOUT VREF loop_a VDD 0 ib_dis dis_h dis_hn discharge_amp
+XSTIM VSTP VSTN ELEC VDD 0 ib_stim stim_en_h stim_en_hn stim_ph_h stim_ph_hn stim_buffer
+
+* control wiring, as in the channel
+XCW1 en_bias_h 0 cparasitic c=10f
+XCW2 en_amp_h 0 cparasitic c=10f
+XCW8 init_hn 0 cparasitic c=10f
+XCW3 hold_h 0 cparasitic c=10f
+XCW4 fast_h 0 cparasitic c=10f
+XCW5 dis_h 0 cparasitic c=10f
+XCW6 stim_en_h 0 cparasitic c=10f
+XCW7 ELEC 0 cparasitic c=50f
+
 Vinj loop_b loop_a 0 AC 0
 Iinj 0 loop_b AC 0
 Vwire loop_b ELEC 0

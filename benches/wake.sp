@@ -15,13 +15,16 @@ XCH ELEC VOUT VREF VSTP VSTN IREF VDD VDDD 0 en_bias en_amp init hold fast dis s
 Vwake wake 0 PWL(0 0 0.2m 0 0.200001m {vddd} 3.2m {vddd} 3.200001m 0 5.2m 0 5.200001m {vddd})
 Vstim stim_req 0 0
 
+* the nodes that the figures read
+.save v(vout) v(wake) v(elec) v(bath) v(en_bias) v(fast) v(vddd)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * A first step of 10 ns: with a larger one the uic start stalls, because d_cosim tightens trtol.
-tran 10n 8.25m 0 1u uic
+tran 10n 8.25m 0 2u uic
 wrnodev nodes.txt
 echo "watch 3e-3" > values.txt
 let vddd_level = v(vddd)[length(v(vddd)) - 1]

@@ -4,6 +4,7 @@ import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import settle  # noqa: E402
@@ -99,6 +100,13 @@ class Swap(unittest.TestCase):
     def test_missing_include_fails(self):
         with self.assertRaises(settle.BenchError):
             settle.swap("R1 a b 1\n", "record_mode.sp", "wakeup.sp")
+
+
+class Analyses(unittest.TestCase):
+    def test_saves_go_with_the_analyses(self):
+        deck = "R1 a b 1\n.save v(a)\n.control\ntran 1u 1m\n.endc\n"
+        replaced = settle.with_control(deck, ".control\nop\n.endc\n")
+        self.assertEqual(replaced, "R1 a b 1\n.control\nop\n.endc\n")
 
 
 class Attempts(unittest.TestCase):
@@ -241,6 +249,18 @@ class Probe(unittest.TestCase):
 
     def test_deck_without_the_probe_is_unchanged(self):
         self.assertEqual(settle.with_probe("XDIS a b c discharge_amp\n", "."), "XDIS a b c discharge_amp\n")
+
+    def test_instance_over_two_lines_gets_the_cell(self):
+        deck = "XPRE elec vout vref\n+ vdd vss vx preamp_probe\n"
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "netlist.sp")
+            with open(netlist, "w") as handle:
+                handle.write(NETLIST)
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
+                text = settle.with_probe(deck, folder)
+        self.assertTrue(text.startswith(".include "))
+        self.assertTrue(text.endswith(deck))
+
 
 if __name__ == "__main__":
     unittest.main()
