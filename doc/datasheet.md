@@ -76,16 +76,19 @@ The sequencer (module `seq`) has these ports.
 |---|---|---|
 | clk | input | 100 kHz clock |
 | rst_n | input | asynchronous reset, active low, into OFF |
-| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.620 | 0.624 | 0.618 | 0.618 | 0.624 | wake |
+| wake | input | level: high requests a wake-up and recording, low powers the channel down once the running sequence ends |
 | stim_req | input | a rising edge in RECORD requests one pulse, and an edge in any other mode is ignored |
 | en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph | output | the channel's controls |
 | ready | output | high only in RECORD |
 
 ## Modes and timing
 
-Every mode lasts a whole number of 10 us cycles. The sequencer breaks one control edge before it makes the
-next, so that no edge can disturb the charge on vx, and the one-cycle states marked as gaps below do only
-that.
+Every mode lasts a whole number of 10 us cycles. The one-cycle states marked as gaps below keep apart the
+edges that could disturb the charge on vx: hold rises a cycle before en_amp falls, stim_en falls a cycle
+before en_amp and dis rise, and dis falls a cycle before hold is released. Three changes do share a clock
+edge. From BIAS to INIT, en_amp, init and hold move together while INIT is about to set vx anyway. At the
+start of STIM_POS en_amp falls as stim_en rises, and at the end of DISCHARGE dis falls as fast rises, both
+while hold keeps ota_fb off vx.
 
 | Mode | en_bias | en_amp | init | hold | fast | dis | stim_en | stim_ph | ready | Duration |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -121,6 +124,32 @@ always runs to the end of SETTLE, and only then goes to RECORD or, if wake has f
 
 The clock must run until OFF is reached. Note that the output is already inside its band early in SETTLE
 (see the wake and recovery curves), although ready rises only at RECORD.
+
+### Reset and a stopped clock
+
+rst_n takes the sequencer to OFF at once from any mode, and every control then takes its OFF level within
+the level shifters' delay. Nothing drives ELEC in OFF, so a reset leaves on the electrode whatever charge it
+held at that moment. The table gives what that is with the specification's electrode (10 kohm, 3 nF), as
+the change of Ce's voltage from the held voltage. The phase figures follow from ELEC in the recovery
+testbench at tt (schematic blocks with the extracted core) through the electrode model.
+
+| Mode at reset | Left on the electrode |
+|---|---|
+| OFF, BIAS, INIT, INIT_END, SETTLE, RECORD, OFF_START | its held voltage, unchanged |
+| RESTORE, RESTORE_END | its held voltage, within the wake-up's elec_shift_mv |
+| STIM_START | the held voltage, since stim_en has not risen yet |
+| STIM_POS | up to +0.40 V (1.2 nC), the part of the phase already delivered |
+| STIM_NEG, STIM_END | up to -0.60 V (-1.8 nC), the pulse's unbalanced charge so far |
+| DISCHARGE, DISCHARGE_END | what DISCHARGE had not yet returned, at most the STIM_END charge |
+
+The channel does not remove that charge after a reset. The next wake-up's INIT takes the electrode's voltage
+at that moment as its held voltage, so the charge then leaves only through the electrode's own leakage. To
+end a burst early, the platform should drop wake rather than reset the sequencer: a pulse under way then
+runs through DISCHARGE and SETTLE before OFF.
+
+A clock that stops during a phase must not leave the electrode driven. A clockless timer in the stimulation
+path releases the buffer once a phase has lasted longer than any normal phase (see Stimulation), so ELEC is
+let go within 1 ms of the clock's last edge at every corner (row clock_stop).
 
 ## Electrical characteristics
 
