@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Model testbench: block runs give the behavioural model its parameters, then the model's wake-up is held
-against the transistors' and its one-second records give the recorded noise."""
+"""Model testbench: block runs give the behavioural model its parameters, then the model's wake-up and its
+noise are held against the transistors', and its one-second records give the recorded noise. With the
+argument record, only the block runs and the record are made."""
 
 import json
 import math
@@ -67,22 +68,39 @@ def environment():
     return values
 
 
-def probe_cell(netlist, folder):
-    """The core with vx as one more port, so that a block deck can hold vx with a source. Works on the
-    extracted core and on the schematic alike, since both name the node vx."""
-    with open(netlist) as handle:
-        text = handle.read()
-    found = re.search(r"^\.subckt\s+preamp\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b[^\n]*$", text,
-                      re.M | re.S | re.I)
-    if not found:
-        raise BenchError(f"no subcircuit preamp in {netlist}")
-    ports = found.group(1).replace("\n+", " ").split()
-    if "vx" in [port.lower() for port in ports]:
-        raise BenchError("vx is already a port of preamp")
-    path = os.path.join(folder, "preamp_probe.sp")
-    with open(path, "w") as handle:
-        handle.write(f".subckt preamp_probe {' '.join(ports)} vx\n{found.group(2)}.ends preamp_probe\n")
-    return path
+# Nets of the core's ports in every block deck, by port name. Each control has both polarities in the
+# decks, so that a port of either sense finds its net.
+PREAMP_NETS = {
+    "elec": "elec", "vout": "vout", "vref": "vref", "vdd": "vdd", "vss": "0", "ib_fc": "ib_fc", "ib_fb": "ib_fb",
+    "en_amp": "en", "en_amp_n": "0", "en_fb": "en", "en_fb_n": "0", "init": "init", "init_n": "init_n",
+    "hold": "hold", "hold_n": "hold_n", "fast": "fast", "fast_n": "fast_n",
+}
+CORE_CONTROLS = ("init", "hold", "fast")
+
+
+def preamp_line():
+    """The instance of the core with vx as one more port (settle.with_probe defines preamp_probe)."""
+    cells = settle.subcircuits(os.environ["SIGNOFF_NETLIST"])
+    if "preamp" not in cells:
+        raise BenchError(f"no subcircuit preamp in {os.environ['SIGNOFF_NETLIST']}")
+    unknown = [port for port in cells["preamp"][0] if port not in PREAMP_NETS]
+    if unknown:
+        raise BenchError(f"the model's decks connect no net to the core's port {', '.join(unknown)}")
+    return "Xpre " + " ".join(PREAMP_NETS[port] for port in cells["preamp"][0]) + " vx preamp_probe\n"
+
+
+def control_sources(env, levels, riding=False):
+    """A source on each polarity of the core's controls. Riding sources take their high level from vdd
+    itself, so that they follow VDD in a supply run as the level shifters' outputs do."""
+    vdd = env["SIGNOFF_VDD"]
+    lines = []
+    for name in CORE_CONTROLS:
+        for net, high in ((name, levels[name]), (name + "_n", not levels[name])):
+            if riding:
+                lines.append(f"V{net} {net} {'vdd' if high else '0'} 0")
+            else:
+                lines.append(f"V{net} {net} 0 {vdd if high else 0}")
+    return "\n".join(lines) + "\n"
 
 
 def bias_lines(env):
@@ -101,13 +119,7 @@ def core_lines(env):
     return bias_lines(env) + f"""Vvx vx 0 {vref}
 Vo vout 0 {vref}
 Velec elec 0 {vref + 0.1}
-Vinit init_n 0 {vdd}
-Vhold hold 0 0
-Vhold_n hold_n 0 {vdd}
-Vfast fast 0 {vdd}
-Vfast_n fast_n 0 0
-Xpre elec vout vref vdd 0 ib_fc ib_fb en 0 en 0 init_n hold hold_n fast fast_n vx preamp_probe
-Vib_dis ib_dis 0 {vdd - 1}
+{control_sources(env, {'init': 0, 'hold': 0, 'fast': 1})}{preamp_line()}Vib_dis ib_dis 0 {vdd - 1}
 Vib_stim ib_stim 0 {vdd - 1}
 """
 
@@ -165,16 +177,17 @@ def control_levels(env, states):
     vdd = env["SIGNOFF_VDD"]
     lines = []
     for name, level in states.items():
-        if name == "init":
-            lines.append(f"alter vinit dc={0 if level else vdd}")
-        else:
-            lines.append(f"alter v{name} dc={vdd if level else 0}")
-            lines.append(f"alter v{name}_n dc={0 if level else vdd}")
+        lines.append(f"alter v{name} dc={vdd if level else 0}")
+        lines.append(f"alter v{name}_n dc={0 if level else vdd}")
     return "\n".join(lines)
 
 
 def core_deck(env):
     return core_lines(env) + CONTROL_HEAD + f"""op
+let fc_diode = v(vdd) - v(ib_fc)
+let fb_diode = v(vdd) - v(ib_fb)
+echo "fc_diode_v = $&fc_diode"
+echo "fb_diode_v = $&fb_diode"
 {sweeps(env, 'vo', FB_COARSE, FB_FINE, 'fb_fast', 'i(vvx)')}
 {control_levels(env, {'fast': 0})}
 {sweeps(env, 'vo', FB_COARSE, FB_FINE, 'fb_normal', 'i(vvx)')}
@@ -260,19 +273,99 @@ def edges_deck(env):
     for name, steps in points.items():
         high = " ".join(f"{time:.9g} {vdd * level:.6g}" for time, level in steps)
         low = " ".join(f"{time:.9g} {vdd * (1 - level):.6g}" for time, level in steps)
-        if name == "init":
-            lines.append(f"Vinit init_n 0 PWL({low})")
-        else:
-            lines.append(f"V{name} {name} 0 PWL({high})")
-            lines.append(f"V{name}_n {name}_n 0 PWL({low})")
+        lines.append(f"V{name} {name} 0 PWL({high})")
+        lines.append(f"V{name}_n {name}_n 0 PWL({low})")
     text = core_lines(env)
-    for name in ("Vinit init_n", "Vhold hold", "Vhold_n hold_n", "Vfast fast", "Vfast_n fast_n"):
-        text = re.sub(r"^" + re.escape(name) + r" 0 .*$", "", text, flags=re.M)
+    for name in CORE_CONTROLS:
+        for net in (name, name + "_n"):
+            text = re.sub(rf"^V{net} {net} 0 .*$", "", text, flags=re.M)
     stop = EDGE_START + len(EDGES) * EDGE_WINDOW
     return text + "\n".join(lines) + """
 .option chgtol=1e-20
 """ + CONTROL_HEAD + f"""tran {EDGE_STEP:.3g} {stop:.6g} 0 {EDGE_MAX_STEP:.3g}
 wrdata edges.txt i(vvx) i(vo)
+.endc
+"""
+
+
+# frequencies of every supply and noise run of the blocks
+BLOCK_SWEEP = "dec 20 1 1meg"
+
+
+def board_reference():
+    """The board's feed of IREF: its source's shunt resistance and capacitance and the series resistor."""
+    board = os.path.join(BENCHES, "board.sp")
+    values = {}
+    for name in ("Riref", "Ciref", "Rsrc_iref"):
+        found = read_testbench_value(board, rf"^{name}\s+\S+\s+\S+\s+(\S+)", name)
+        values[name] = channel.spice_number(found.group(1))
+    return values
+
+
+def paths_deck(env, p, diodes):
+    """The bias block alone and the core in RECORD with ideal bias currents, for the supply paths and the
+    noise of each block. The bias block's reference comes through the board's feed, whose impedance lets
+    the reference current follow the pin, and its outputs are held where the OTAs' diodes hold them. The
+    core's vx and VOUT are held at the RECORD point that its sweeps gave."""
+    vdd, vref, iref = env["SIGNOFF_VDD"], env["SIGNOFF_VREF"], env["SIGNOFF_IREF"]
+    board = board_reference()
+    ac_runs = []
+    for source, name in (("vdd", "vdd"), ("iib_fc", "ib_fc"), ("iib_fb", "ib_fb")):
+        ac_runs.append(f"""alter {source} acmag=1
+ac {BLOCK_SWEEP}
+let bias_fc_re = real(i(vbias_fc))
+let bias_fc_im = imag(i(vbias_fc))
+let bias_fb_re = real(i(vbias_fb))
+let bias_fb_im = imag(i(vbias_fb))
+let vx_re = real(i(vvx))
+let vx_im = imag(i(vvx))
+let vout_re = real(i(vo))
+let vout_im = imag(i(vo))
+wrdata paths_{name}.txt bias_fc_re bias_fc_im bias_fb_re bias_fb_im vx_re vx_im vout_re vout_im
+alter {source} acmag=0""")
+    return f"""Vdd vdd 0 DC {vdd} AC 0
+Vref vref 0 {vref}
+Ven en vdd 0
+
+* bias block
+Iref 0 iref_s {iref}
+Riref iref_s 0 {board['Riref']:.6g}
+Ciref iref_s 0 {board['Ciref']:.6g}
+Rsrc_iref iref_s iref {board['Rsrc_iref']:.6g}
+Xbias iref vdd 0 en 0 bias_fc bias_fb bias_dis bias_stim bias
+Vbias_fc vdd bias_fc {diodes['fc_diode_v']:.6g}
+Vbias_fb vdd bias_fb {diodes['fb_diode_v']:.6g}
+Vbias_dis vdd bias_dis 1
+Vbias_stim vdd bias_stim 1
+
+* core
+Iib_fc ib_fc 0 DC {iref} AC 0
+Iib_fb ib_fb 0 DC {iref / 10} AC 0
+Vvx vx 0 DC {vref + p['fc_offset_v']:.9g} AC 0
+Vo vout 0 DC {vref + p['fb_normal_offset_v']:.9g} AC 0
+Velec elec 0 {vref + 0.1}
+{control_sources(env, {'init': 0, 'hold': 0, 'fast': 0}, riding=True)}{preamp_line()}
+* the held nodes' currents as voltages, for .noise
+Hvx vx_current 0 Vvx 1
+Hvout vout_current 0 Vo 1
+""" + CONTROL_HEAD + """op
+let bias_fc_dc = i(vbias_fc)
+let bias_fb_dc = i(vbias_fb)
+echo "bias_fc_a = $&bias_fc_dc"
+echo "bias_fb_a = $&bias_fb_dc"
+alter iib_fc dc = $&bias_fc_dc
+alter iib_fb dc = $&bias_fb_dc
+op
+""" + "\n".join(ac_runs) + f"""
+alter vvx acmag=1
+noise v(vout_current) vvx {BLOCK_SWEEP}
+setplot previous
+wrdata noise_fc.txt inoise_spectrum
+alter vvx acmag=0
+alter vo acmag=1
+noise v(vx_current) vo {BLOCK_SWEEP}
+setplot previous
+wrdata noise_fb.txt onoise_spectrum
 .endc
 """
 
@@ -297,9 +390,9 @@ let supply_im = imag(v(vout))
 wrdata supply_ac.txt supply_re supply_im
 alter vsup acmag=0
 alter vsig acmag=1
-noise v(vout) vsig dec 20 1 100k
-setplot previous
-wrdata noise.txt inoise_spectrum
+noise v(vout) vsig dec 50 100 5k
+let channel_noise = inoise_total
+echo "channel_noise_vrms = $&channel_noise"
 .endc
 """
 
@@ -365,7 +458,8 @@ def block_parameters(env, folder, outputs):
     core, stim = outputs["core"], outputs["stim"]
     p = {}
     p.update(figures_of(core[0], ["fc_gm_s", "fc_out_s", "c_vx_total_f", "c_input_f", "c_out_total_f",
-                                  "c_feedback_f", "fb_hold_current_a", "switch_base_a", "switch_step_a"], core[1]))
+                                  "c_feedback_f", "fb_hold_current_a", "switch_base_a", "switch_step_a",
+                                  "fc_diode_v", "fb_diode_v"], core[1]))
     p["init_switch_s"] = (p.pop("switch_step_a") - p.pop("switch_base_a")) / SWITCH_STEP_V
     p.update(figures_of(stim[0], ["stim_source_a", "stim_sink_a", "stim_pos_v", "stim_neg_v"], stim[1]))
     p["ci_f"] = p.pop("c_input_f")
@@ -408,16 +502,43 @@ def block_parameters(env, folder, outputs):
     return p
 
 
-def record_parameters(folder, output, log):
-    """Gain, corners, noise and supply rejection of the channel at its RECORD operating point."""
+def path_parameters(folder, output, log):
+    """Supply paths and noise densities of the blocks, from the paths deck."""
+    figures_of(output, ["bias_fc_a", "bias_fb_a"], log)
+    p = {}
+    runs = {}
+    for name in ("vdd", "ib_fc", "ib_fb"):
+        columns = table(folder, f"paths_{name}.txt", 8)
+        runs[name] = [columns[0]] + [columns[k] + 1j * columns[k + 1] for k in range(1, 9, 2)]
+    frequency = runs["vdd"][0]
+    _, fc_frequency, fc_density = [None] + table(folder, "noise_fc.txt", 1)
+    _, fb_frequency, fb_density = [None] + table(folder, "noise_fb.txt", 1)
+    for other in (runs["ib_fc"][0], runs["ib_fb"][0], fc_frequency, fb_frequency):
+        if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-9):
+            raise BenchError("the block runs' frequencies differ")
+    _, bias_fc, bias_fb, into_vx, into_vout = runs["vdd"]
+    spectra = {
+        "ib_fc_per_vdd": bias_fc, "ib_fb_per_vdd": bias_fb, "vx_per_vdd": into_vx, "vout_per_vdd": into_vout,
+        "vx_per_ib_fc": runs["ib_fc"][3], "vout_per_ib_fc": runs["ib_fc"][4],
+        "vx_per_ib_fb": runs["ib_fb"][3], "vout_per_ib_fb": runs["ib_fb"][4],
+    }
+    p["block_hz"] = list(frequency)
+    for name, values in spectra.items():
+        p[name + "_re"], p[name + "_im"] = list(values.real), list(values.imag)
+    p["fc_noise_v_rthz"], p["fb_noise_a_rthz"] = list(fc_density), list(fb_density)
+    return p
+
+
+def channel_figures(folder, output, log):
+    """The channel's own gain, corners, supply rejection at 1 kHz and band noise at its RECORD point, which
+    the model's figures are held against and never take in."""
     settle.newton_point(output, log)
     frequency, signal_re, signal_im = table(folder, "signal_ac.txt", 2)
     _, supply_re, supply_im = table(folder, "supply_ac.txt", 2)
-    noise_frequency, density = table(folder, "noise.txt", 1)
     gain = signal_re + 1j * signal_im
-    referred = (supply_re + 1j * supply_im) / gain
     magnitude = np.abs(gain)
     midband = float(np.interp(np.log(1e3), np.log(frequency), magnitude))
+    supply = float(np.interp(np.log(1e3), np.log(frequency), np.abs(supply_re + 1j * supply_im)))
     corner = midband / math.sqrt(2)
     below = frequency < 1e3
     above = frequency > 1e3
@@ -425,29 +546,35 @@ def record_parameters(folder, output, log):
         raise BenchError("the channel's response has no corner inside the .ac sweep")
     high_pass = float(np.interp(corner, magnitude[below], frequency[below]))
     low_pass = float(np.interp(-corner, -magnitude[above], frequency[above]))
-    return {
-        "ac_gain_db": 20 * math.log10(midband), "ac_fhp_hz": high_pass, "ac_flp_hz": low_pass,
-        "noise_hz": list(noise_frequency), "noise_v_rthz": list(density),
-        "supply_hz": list(frequency), "supply_re": list(referred.real), "supply_im": list(referred.imag),
-    }
+    noise = figures_of(output, ["channel_noise_vrms"], log)["channel_noise_vrms"]
+    return {"ac_gain_db": 20 * math.log10(midband), "ac_fhp_hz": high_pass, "ac_flp_hz": low_pass,
+            "psrr_db": 20 * math.log10(midband / supply), "noise_vrms": noise}
 
 
 # Runs
 
 def run_blocks(env, folder):
-    probe = probe_cell(env["SIGNOFF_NETLIST"], folder)
     decks = {"core": core_deck(env), "dis": discharge_deck(env), "stim": stim_deck(env), "edges": edges_deck(env)}
     outputs = {}
     for name, deck in decks.items():
         # a block deck holds every node with a source, and may reach its point by gmin stepping
-        outputs[name] = settle.run(folder, "block_" + name, f"model: {name} block", f".include {probe}\n" + deck,
+        outputs[name] = settle.run(folder, "block_" + name, f"model: {name} block", settle.with_probe(deck, folder),
                                    newton=False)
     return outputs
 
 
+def run_paths(env, folder, p, diodes):
+    deck = settle.with_probe(paths_deck(env, p, diodes), folder)
+    return settle.run(folder, "block_paths", "model: supply paths and noise of the blocks", deck, newton=False)
+
+
 def run_transistor_wake(folder):
+    """The wake testbench, with hold written out too for the settling time in SETTLE."""
     os.makedirs(folder, exist_ok=True)
     text = settle.body(os.path.join(BENCHES, "wake.sp"))
+    text, count = re.subn(r"^(wrdata\s+wave\.txt\s.*)$", r"\1 v(hold)", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the wake testbench does not write wave.txt exactly once")
     figures = settle.transient_first("wake", folder, text)
     if not figures.get("wake_ms", 0) > 0:
         raise BenchError("the transistor wake-up gave no positive wake_ms")
@@ -458,6 +585,29 @@ def run_record_point(folder, wake_folder):
     deck = settle.with_control(settle.body(os.path.join(BENCHES, "ac.sp")), RECORD_CONTROL)
     deck += settle.nodesets(wake_folder, "nodes.txt")
     return settle.run(folder, "record_point", "model: gain, supply rejection and noise at the RECORD point", deck)
+
+
+def transistor_settle(folder, figures, vref):
+    """Time from hold's fall in SETTLE until VOUT stays in the band, for each wake-up of the wake run."""
+    wave = measure.read_wave(os.path.join(folder, "wave.txt"))
+    values = measure.read_values(os.path.join(folder, "values.txt"))
+    time = measure.column(wave, "time")
+    threshold = values["vddd"] / 2
+    requests = measure.edges(time, measure.column(wave, "v(wake)"), True, threshold)
+    releases = measure.edges(time, measure.column(wave, "v(hold)"), False, threshold)
+    ends = measure.edges(time, measure.column(wave, "v(fast)"), False, threshold)
+    band = measure.BAND_INPUT_V * 10 ** (figures["gain_db"] / 20)
+    center = vref + figures["vout_minus_vref_v"]
+    times = []
+    for request in requests:
+        # SETTLE ends where fast falls, and its hold release is the last one before that
+        end = min((t for t in ends if t > request), default=None)
+        start = None if end is None else max((t for t in releases if request < t < end), default=None)
+        if start is None:
+            raise BenchError(f"no SETTLE after the wake request at {request} s")
+        times.append(measure.last_exit(time, measure.column(wave, "v(vout)"), center, band, start,
+                                       request + values["watch"]))
+    return times
 
 
 # Model runs
@@ -498,7 +648,8 @@ def sequencer_model():
 
 
 def model_wake(p, step, deck="wake.sp"):
-    """The model through a wake testbench's stimulus, and its wake_ms as the testbench measures it."""
+    """The model through a wake testbench's stimulus, its wake_ms as the testbench measures it, and for
+    each wake-up the time from the start of SETTLE (hold's fall) until VOUT stays in the band."""
     durations, controls = sequencer_model()
     schedule = wake_schedule(deck, p["vdd_v"])
     modes = channel.sequence(durations, schedule["clock_delay"], schedule["clock_period"], schedule["reset"],
@@ -510,11 +661,18 @@ def model_wake(p, step, deck="wake.sp"):
                                             -p["vref_v"])
     band = measure.BAND_INPUT_V * channel.midband_gain(p)
     requests = [t for t, level in schedule["wake"] if level]
-    times = [channel.last_exit(time, vout, model.settled(), band, t, t + schedule["watch"]) for t in requests]
-    return 1e3 * max(times), (time, vout, electrode, mode)
+    times, settles = [], []
+    for request in requests:
+        stop = request + schedule["watch"]
+        times.append(channel.last_exit(time, vout, model.settled(), band, request, stop))
+        start = min((t for t, name in modes if name == "SETTLE" and t > request), default=None)
+        if start is None:
+            raise BenchError(f"the model has no SETTLE after the wake request at {request} s")
+        settles.append(channel.last_exit(time, vout, model.settled(), band, start, stop))
+    return 1e3 * max(times), settles, (time, vout, electrode, mode)
 
 
-# Spike records: spikes of 50 to 200 uV at 20 per second, the input noise of .noise, and the VDD ripple of a
+# Spike records: spikes of 50 to 200 uV at 20 per second, the model's own input noise, and the VDD ripple of a
 # digital controller on the shared supply, assumed to be 5 mV at its 32.768 kHz clock with 2 mV of second
 # harmonic, and a 10 mV load step at a 250 Hz burst rate. A wake request comes at 2 ms and a stimulation
 # request every 100 ms from 100 ms on.
@@ -558,7 +716,8 @@ def spike_record(p, seed=RECORD_SEED):
     generator = np.random.default_rng(seed)
     count = int(round(RECORD_LENGTH / RECORD_STEP))
     spikes = channel.spike_train(count, RECORD_STEP, SPIKE_RATE, SPIKE_AMPLITUDES, generator)
-    noise = channel.noise_from_density(np.array(p["noise_hz"]), np.array(p["noise_v_rthz"]), count, RECORD_STEP,
+    frequency = np.array(p["block_hz"])
+    noise = channel.noise_from_density(frequency, channel.input_noise_density(p, frequency), count, RECORD_STEP,
                                        generator)
     ripple = channel.controller_ripple(count, RECORD_STEP, CLOCK_HZ, CLOCK_V, BURST_HZ, BURST_V,
                                        generator.uniform(0, 2 * math.pi))
@@ -577,61 +736,95 @@ def spike_record(p, seed=RECORD_SEED):
     return level, {"time": time, "source": spikes + noise + referred, "spikes": spikes, "vout": recorded,
                    "quiet": quiet, "electrode": electrode, "held": held, "pulses": pulses,
                    "record": mode == "RECORD",
-                   "gain": channel.midband_gain(p), "settled": model.settled()}
+                   "gain": channel.midband_gain(p), "settled": model.settled(),
+                   "ripple_vrms": math.sqrt(channel.band_power(referred, RECORD_STEP, *NOISE_BAND))}
 
 
-def main():
+def model_figures(p):
+    """Figures of the model alone."""
+    band = np.geomspace(*NOISE_BAND, 400)
+    return {
+        "model_noise_uvrms": 1e6 * channel.band_noise(band, channel.input_noise_density(p, band), *NOISE_BAND),
+        "thermal_noise_uvrms": 1e6 * channel.band_noise(band, channel.thermal_noise_density(p, band), *NOISE_BAND),
+        "model_psrr_db": -20 * math.log10(abs(channel.supply_referred(p, [1e3])[0])),
+        "model_gain_db": 20 * math.log10(channel.midband_gain(p)),
+        "model_fhp_hz": channel.high_pass_hz(p),
+        "model_flp_hz": channel.low_pass_hz(p),
+        "fast_tau_us": 1e6 * channel.fast_tau_s(p),
+        "discharge_tau_us": 1e6 * channel.discharge_tau_s(p),
+    }
+
+
+def record_figures(p, folder):
+    noise, record = spike_record(p)
+    shift, drift, current = electrode_drift(record, p)
+    np.savez(os.path.join(folder, "record.npz"), **record)
+    return {
+        "record_noise_uvrms": 1e6 * noise,
+        "model_ripple_uvrms": 1e6 * record["ripple_vrms"],
+        "elec_pulse_shift_mv": 1e3 * shift,
+        "elec_drift_mv": 1e3 * drift,
+        "elec_drift_pa": 1e12 * current,
+    }
+
+
+def error_pct(model, transistors):
+    if not transistors > 0:
+        raise BenchError(f"a transistor figure of {transistors} leaves no relative error")
+    return 100 * abs(model - transistors) / transistors
+
+
+def main(argv):
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] != "record"):
+        print(f"usage: {argv[0]} [record]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         env = environment()
         outputs = run_blocks(env, folder)
         parameters = block_parameters(env, folder, outputs)
-        wake_folder = os.path.join(folder, WAKE_FOLDER)
-        transistors = run_transistor_wake(wake_folder)
-        parameters.update(record_parameters(folder, *run_record_point(folder, wake_folder)))
+        diodes = {name: parameters.pop(name) for name in ("fc_diode_v", "fb_diode_v")}
+        parameters.update(path_parameters(folder, *run_paths(env, folder, parameters, diodes)))
         path = os.path.join(folder, PARAMETERS)
         with open(path, "w") as handle:
             json.dump(parameters, handle)
 
         # the model reads back only what was written
         p = channel.load_parameters(path)
-        wake_ms, wave = model_wake(p, WAKE_STEP)
-        np.savez(os.path.join(folder, "model_wake.npz"), time=wave[0], vout=wave[1], electrode=wave[2])
-        long_ms, _ = model_wake(p, WAKE_STEP, "wake_long.sp")
-        noise, record = spike_record(p)
-        shift, drift, current = electrode_drift(record, p)
-        np.savez(os.path.join(folder, "record.npz"), **record)
+        figures = model_figures(p)
+        figures.update(record_figures(p, folder))
+        if len(argv) == 1:
+            wake_folder = os.path.join(folder, WAKE_FOLDER)
+            transistors = run_transistor_wake(wake_folder)
+            settles = transistor_settle(wake_folder, transistors, env["SIGNOFF_VREF"])
+            figures.update(channel_figures(folder, *run_record_point(folder, wake_folder)))
+            wake_ms, model_settles, wave = model_wake(p, WAKE_STEP)
+            if len(model_settles) != len(settles):
+                raise BenchError(f"the model made {len(model_settles)} wake-ups and the transistors {len(settles)}")
+            np.savez(os.path.join(folder, "model_wake.npz"), time=wave[0], vout=wave[1], electrode=wave[2])
+            long_ms, _, _ = model_wake(p, WAKE_STEP, "wake_long.sp")
+            noise = figures.pop("noise_vrms")
+            figures.update({
+                "transistor_wake_ms": transistors["wake_ms"],
+                "model_wake_ms": wake_ms,
+                "wake_err_pct": error_pct(wake_ms, transistors["wake_ms"]),
+                "model_long_wake_ms": long_ms,
+                "transistor_settle_us": 1e6 * max(settles),
+                "model_settle_us": 1e6 * max(model_settles),
+                # each wake-up of the run against its own counterpart
+                "model_settle_err_pct": max(error_pct(model, transistor)
+                                            for model, transistor in zip(model_settles, settles)),
+                "noise_uvrms": 1e6 * noise,
+                "model_noise_err_pct": error_pct(figures["model_noise_uvrms"], 1e6 * noise),
+            })
     except (BenchError, channel.ModelError, settle.BenchError, measure.MeasureError, OSError, KeyError,
             ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-
-    figures = {
-        "transistor_wake_ms": transistors["wake_ms"],
-        "model_wake_ms": wake_ms,
-        "wake_err_pct": 100 * abs(wake_ms - transistors["wake_ms"]) / transistors["wake_ms"],
-        "model_long_wake_ms": long_ms,
-        "record_noise_uvrms": 1e6 * noise,
-        "elec_pulse_shift_mv": 1e3 * shift,
-        "elec_drift_mv": 1e3 * drift,
-        "elec_drift_pa": 1e12 * current,
-        "noise_uvrms": 1e6 * channel.band_noise(p["noise_hz"], p["noise_v_rthz"], *NOISE_BAND),
-        "model_gain_db": 20 * math.log10(channel.midband_gain(p)),
-        "ac_gain_db": p["ac_gain_db"],
-        "model_fhp_hz": channel.high_pass_hz(p),
-        "ac_fhp_hz": p["ac_fhp_hz"],
-        "model_flp_hz": channel.low_pass_hz(p),
-        "ac_flp_hz": p["ac_flp_hz"],
-        "fast_tau_us": 1e6 * channel.fast_tau_s(p),
-        "discharge_tau_us": 1e6 * channel.discharge_tau_s(p),
-        "thermal_noise_uvrms": 1e6 * channel.band_noise(
-            np.geomspace(*NOISE_BAND, 200), channel.thermal_noise_density(p, np.geomspace(*NOISE_BAND, 200)),
-            *NOISE_BAND),
-    }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -10,6 +10,15 @@ from scipy import linalg, signal
 
 BOLTZMANN = 1.380649e-23
 
+# Complex block spectra, each kept as NAME_re and NAME_im over block_hz: the bias block's output currents
+# per volt of VDD, and the currents that the core puts into vx and VOUT per volt of VDD and per ampere of
+# each bias current.
+SUPPLY_PATHS = (
+    "ib_fc_per_vdd", "ib_fb_per_vdd",
+    "vx_per_vdd", "vout_per_vdd", "vx_per_ib_fc", "vout_per_ib_fc", "vx_per_ib_fb", "vout_per_ib_fb",
+)
+SPECTRA = ("block_hz", "fc_noise_v_rthz", "fb_noise_a_rthz") + tuple(
+    f"{name}_{part}" for name in SUPPLY_PATHS for part in ("re", "im"))
 REQUIRED = (
     "ci_f", "cf_f", "cin_f", "cl_f",
     "fc_gm_s", "fc_out_s", "fc_offset_v", "fc_max_a", "init_switch_s",
@@ -19,12 +28,10 @@ REQUIRED = (
     "stim_source_a", "stim_sink_a", "stim_pos_v", "stim_neg_v",
     "electrode_rs_ohm", "electrode_ce_f", "electrode_leak_ohm", "electrode_offset_v",
     "vdd_v", "vref_v", "temp_c",
-    "noise_hz", "noise_v_rthz", "supply_hz", "supply_re", "supply_im",
-)
+) + SPECTRA
 POSITIVE = ("ci_f", "cf_f", "cl_f", "fc_gm_s", "fc_max_a", "init_switch_s", "fb_fast_gm_s", "fb_fast_max_a",
             "fb_normal_gm_s", "fb_normal_max_a", "dis_gm_s", "dis_source_a", "dis_sink_a", "stim_source_a",
             "stim_sink_a", "electrode_rs_ohm", "electrode_ce_f", "electrode_leak_ohm", "vdd_v")
-SPECTRA = ("noise_hz", "noise_v_rthz", "supply_hz", "supply_re", "supply_im")
 EDGE_NAMES = ("init_fall", "hold_rise", "hold_fall", "fast_fall", "hold_rise_normal", "fast_rise_held")
 CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim_ph", "ready")
 
@@ -51,12 +58,13 @@ def check_parameters(parameters):
     for name in POSITIVE:
         if not parameters[name] > 0:
             raise ModelError(f"parameter {name} = {parameters[name]} is not positive")
-    lengths = {len(parameters[name]) for name in ("noise_hz", "noise_v_rthz")}
-    if len(lengths) != 1 or len({len(parameters[n]) for n in ("supply_hz", "supply_re", "supply_im")}) != 1:
-        raise ModelError("a spectrum's frequencies and values differ in length")
-    for name in ("noise_hz", "supply_hz"):
-        if not np.all(np.diff(parameters[name]) > 0):
-            raise ModelError(f"parameter {name} does not rise")
+    if len({len(parameters[name]) for name in SPECTRA}) != 1:
+        raise ModelError("the block spectra differ in length")
+    if not np.all(np.diff(parameters["block_hz"]) > 0) or not parameters["block_hz"][0] > 0:
+        raise ModelError("parameter block_hz does not rise from above zero")
+    for name in ("fc_noise_v_rthz", "fb_noise_a_rthz"):
+        if not np.all(np.asarray(parameters[name]) > 0):
+            raise ModelError(f"parameter {name} is not a positive density")
     for name in EDGE_NAMES:
         edge = parameters.get("edges", {}).get(name)
         if edge is None:
@@ -124,6 +132,82 @@ def thermal_noise_density(p, frequency):
     shaping = 1 / (1 + (2 * math.pi * frequency * p["cf_f"] / p["fb_normal_gm_s"]) ** 2)
     feedback = shaping * 32 * kt / (3 * p["fb_normal_gm_s"]) / midband_gain(p) ** 2
     return np.sqrt(forward + feedback)
+
+
+def block_spectrum(p, name, frequency):
+    """A block run's spectrum at the given frequencies, held flat beyond its ends. A name with _re and
+    _im parts gives a complex spectrum."""
+    frequency = np.clip(np.asarray(frequency, dtype=float), p["block_hz"][0], p["block_hz"][-1])
+    axis = np.log(p["block_hz"])
+    if name in p:
+        return np.interp(np.log(frequency), axis, p[name])
+    return np.interp(np.log(frequency), axis, p[name + "_re"]) + 1j * np.interp(np.log(frequency), axis, p[name + "_im"])
+
+
+def recording_gain(p, frequency):
+    """VOUT over the electrode source in the band: -CI/CF with the high-pass pole (2)."""
+    ratio = 1j * np.asarray(frequency, dtype=float) / high_pass_hz(p)
+    return -midband_gain(p) * ratio / (1 + ratio)
+
+
+def output_noise_density(p, frequency):
+    """Noise density at VOUT (V/rtHz) from ota_fc and ota_fb, each from its own block run."""
+    frequency = np.asarray(frequency, dtype=float)
+    shaping = np.abs(recording_gain(p, frequency)) / midband_gain(p)
+    # An Integrated System for Simultaneous, Multichannel Neuronal Stimulation and Recording,
+    # Section II-B-1, equation (5) with the parasitic Cin kept, ota_fc's own input density in place of
+    # 16kT/(3 gm), and the high-pass pole (2), below which ota_fb holds VOUT
+    forward = ((p["ci_f"] + p["cf_f"] + p["cin_f"]) / p["cf_f"] * shaping) ** 2 \
+        * block_spectrum(p, "fc_noise_v_rthz", frequency) ** 2
+    # equation (7): ota_fb's output current noise, gmf^2 times (6), into gmf in parallel with CF
+    feedback = block_spectrum(p, "fb_noise_a_rthz", frequency) ** 2 \
+        / np.abs(p["fb_normal_gm_s"] + 2j * math.pi * frequency * p["cf_f"]) ** 2
+    return np.sqrt(forward + feedback)
+
+
+def electrode_noise_density(p, frequency):
+    """Thermal noise of the electrode (V/rtHz), 4kT Re(Z) with Z = Rs + Rleak || Ce."""
+    # An Integrated System for Simultaneous, Multichannel Neuronal Stimulation and Recording,
+    # Section II-A, equation (1)
+    kt = BOLTZMANN * (p["temp_c"] + 273.15)
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    leak = p["electrode_leak_ohm"]
+    real = p["electrode_rs_ohm"] + leak / (1 + (omega * leak * p["electrode_ce_f"]) ** 2)
+    return np.sqrt(4 * kt * real)
+
+
+def input_noise_density(p, frequency):
+    """Noise density referred to the electrode source (V/rtHz), as .noise reports it."""
+    # An Integrated System for Simultaneous, Multichannel Neuronal Stimulation and Recording,
+    # Section II-B-1, equation (8): the output noise over the recording gain, with the pole (2) kept in
+    # the gain rather than the midband ratio, since .noise refers through the whole transfer
+    referred = output_noise_density(p, frequency) / np.abs(recording_gain(p, frequency))
+    return np.sqrt(referred ** 2 + electrode_noise_density(p, frequency) ** 2)
+
+
+def supply_currents(p, frequency):
+    """Currents into vx and into VOUT per volt of VDD: each block's own path, and the path through its
+    bias current, which the bias block makes follow VDD."""
+    ib_fc = block_spectrum(p, "ib_fc_per_vdd", frequency)
+    ib_fb = block_spectrum(p, "ib_fb_per_vdd", frequency)
+    into_vx = block_spectrum(p, "vx_per_vdd", frequency) + block_spectrum(p, "vx_per_ib_fc", frequency) * ib_fc \
+        + block_spectrum(p, "vx_per_ib_fb", frequency) * ib_fb
+    into_vout = block_spectrum(p, "vout_per_vdd", frequency) \
+        + block_spectrum(p, "vout_per_ib_fc", frequency) * ib_fc \
+        + block_spectrum(p, "vout_per_ib_fb", frequency) * ib_fb
+    return into_vx, into_vout
+
+
+def supply_referred(p, frequency):
+    """Supply ripple referred to the electrode source (V per V of VDD), complex."""
+    frequency = np.asarray(frequency, dtype=float)
+    into_vx, into_vout = supply_currents(p, frequency)
+    # A current into vx takes the path of ota_fb's noise current in (7), and over the gain (2) it is the
+    # current over j 2 pi f CI. ota_fc's input cancels a current into VOUT, which therefore acts as a
+    # voltage i / gm in series with ota_fc's input and is referred like its noise in (5).
+    through_feedback = into_vx / (2j * math.pi * frequency * p["ci_f"])
+    through_forward = -(p["ci_f"] + p["cf_f"] + p["cin_f"]) / p["ci_f"] * into_vout / p["fc_gm_s"]
+    return through_feedback + through_forward
 
 
 def band_noise(frequency, density, low, high):
@@ -478,8 +562,9 @@ class Channel:
             names.append("fast_rise_held")
         return names
 
-    def record_transfer(self, frequency):
-        """VOUT over the electrode source in RECORD, from the same linear system that the runs step."""
+    def record_transfer(self, frequency, injected=None):
+        """VOUT over the electrode source in RECORD, from the same linear system that the runs step. With
+        injected given as currents (into vx, into VOUT), VOUT per unit of those instead."""
         limits = {"fb": 0, "fc": 0, "rail": 0}
         origin = self.currents(np.zeros(3), 0.0, "RECORD", limits)[0]
         matrix = np.zeros((3, 3))
@@ -491,6 +576,9 @@ class Channel:
             output[column] = self.node_voltages(unit, 0.0)[1] - self.node_voltages(np.zeros(3), 0.0)[1]
         drive = self.currents(np.zeros(3), 1.0, "RECORD", limits)[0] - origin
         feedthrough = self.node_voltages(np.zeros(3), 1.0)[1] - self.node_voltages(np.zeros(3), 0.0)[1]
+        if injected is not None:
+            drive = np.array([0.0, injected[0], injected[1]], dtype=complex)
+            feedthrough = 0.0
         response = []
         for f in np.atleast_1d(frequency):
             s = 2j * math.pi * f
@@ -560,13 +648,11 @@ def noise_from_density(frequency, density, count, step, generator):
 
 
 def through_supply(ripple, step, p):
-    """Input-referred supply ripple: each bin times VOUT/VDD over VOUT/source, the measured rejection."""
+    """Input-referred supply ripple: each bin times the model's own supply path."""
     count = len(ripple)
     bins = np.fft.rfftfreq(count, step)
-    frequency = np.asarray(p["supply_hz"])
-    clipped = np.clip(bins, frequency[0], frequency[-1])
-    referred = np.interp(clipped, frequency, p["supply_re"]) + 1j * np.interp(clipped, frequency, p["supply_im"])
-    referred[0] = 0.0
+    referred = np.zeros(len(bins), dtype=complex)
+    referred[1:] = supply_referred(p, bins[1:])
     return np.fft.irfft(np.fft.rfft(ripple) * referred, count)
 
 

@@ -37,12 +37,30 @@ def parameters(**changes):
         "stim_source_a": 80e-6, "stim_sink_a": 40e-6, "stim_pos_v": 0.5, "stim_neg_v": -0.5,
         "electrode_rs_ohm": 10e3, "electrode_ce_f": 3e-9, "electrode_leak_ohm": 1e9, "electrode_offset_v": 0.1,
         "vdd_v": 3.3, "vref_v": 1.5, "temp_c": 27.0,
-        "noise_hz": [1.0, 1e5], "noise_v_rthz": [50e-9, 50e-9],
-        "supply_hz": [1.0, 1e5], "supply_re": [1e-4, 1e-4], "supply_im": [0.0, 0.0],
+        "block_hz": [1.0, 1e6], "fc_noise_v_rthz": [10e-9, 10e-9], "fb_noise_a_rthz": [1e-15, 1e-15],
         "edges": {name: dict(quiet) for name in channel.EDGE_NAMES},
     }
+    for name in channel.SUPPLY_PATHS:
+        p[name + "_re"], p[name + "_im"] = [0.0, 0.0], [0.0, 0.0]
     p.update(changes)
     return p
+
+
+def flat(value):
+    """A complex block spectrum that is the same at every frequency, as its two parts."""
+    return {"re": [value.real, value.real], "im": [value.imag, value.imag]}
+
+
+def with_paths(**paths):
+    changes = {}
+    for name, value in paths.items():
+        parts = flat(complex(value))
+        changes[name + "_re"], changes[name + "_im"] = parts["re"], parts["im"]
+    return parameters(**changes)
+
+
+def thermal(p, resistance):
+    return 4 * channel.BOLTZMANN * (p["temp_c"] + 273.15) * resistance
 
 
 def controls():
@@ -88,6 +106,88 @@ class Equations(unittest.TestCase):
     def test_band_outside_the_spectrum_fails(self):
         with self.assertRaises(channel.ModelError):
             channel.band_noise([200.0, 1e5], [50e-9, 50e-9], 100, 5e3)
+
+
+class Noise(unittest.TestCase):
+    TOTAL = CI + CF + 0.4e-12
+
+    def test_forward_noise_is_referred_by_the_capacitor_ratio(self):
+        p = parameters(fb_noise_a_rthz=[1e-30, 1e-30])
+        frequency = np.array([1e3, 4e3])
+        electrode = channel.electrode_noise_density(p, frequency)
+        expected = np.sqrt((self.TOTAL / CI * 10e-9) ** 2 + electrode ** 2)
+        np.testing.assert_allclose(channel.input_noise_density(p, frequency), expected, rtol=1e-3)
+
+    def test_electrode_noise_is_4kt_re_z(self):
+        p = parameters()
+        omega = 2 * math.pi * 1e3
+        real = 10e3 + 1e9 / (1 + (omega * 1e9 * 3e-9) ** 2)
+        self.assertAlmostEqual(channel.electrode_noise_density(p, [1e3])[0], math.sqrt(thermal(p, real)),
+                               delta=1e-6 * math.sqrt(thermal(p, real)))
+
+    def test_feedback_noise_at_the_output_follows_equation_7(self):
+        p = parameters(fc_noise_v_rthz=[1e-30, 1e-30])
+        for f in (10.0, 40.0, 1e3):
+            expected = 1e-15 / abs(GM_NORMAL + 2j * math.pi * f * CF)
+            self.assertAlmostEqual(channel.output_noise_density(p, [f])[0], expected, delta=1e-6 * expected)
+
+    def test_feedback_noise_at_the_input_is_the_current_over_2_pi_f_ci(self):
+        p = parameters(fc_noise_v_rthz=[1e-30, 1e-30], electrode_rs_ohm=1e-9, electrode_leak_ohm=1e-9)
+        for f in (100.0, 1e3, 5e3):
+            expected = 1e-15 / (2 * math.pi * f * CI) / (channel.midband_gain(p) * CF / CI)
+            self.assertAlmostEqual(channel.input_noise_density(p, [f])[0], expected, delta=1e-3 * expected)
+
+    def test_band_noise_on_known_numbers(self):
+        # 10 nV/rtHz at ota_fc, 1 fA/rtHz from ota_fb and the 10 kohm electrode, 100 Hz to 5 kHz
+        p = parameters()
+        grid = np.geomspace(100, 5e3, 4000)
+        rms = channel.band_noise(grid, channel.input_noise_density(p, grid), 100, 5e3)
+        gain = channel.midband_gain(p) * CF / CI
+        feedback = (1e-15 / (2 * math.pi * CI * gain)) ** 2 * (1 / 100 - 1 / 5e3)
+        leak = thermal(p, 1e9) / (2 * math.pi * 1e9 * 3e-9) * (
+            math.atan(2 * math.pi * 5e3 * 1e9 * 3e-9) - math.atan(2 * math.pi * 100 * 1e9 * 3e-9))
+        expected = math.sqrt(((self.TOTAL / CI * 10e-9) ** 2 + thermal(p, 10e3)) * 4900 + feedback + leak)
+        self.assertAlmostEqual(rms, expected, delta=2e-3 * expected)
+
+    def test_block_spectrum_is_held_flat_beyond_its_ends(self):
+        p = parameters(fc_noise_v_rthz=[10e-9, 20e-9])
+        self.assertAlmostEqual(channel.block_spectrum(p, "fc_noise_v_rthz", [0.1])[0], 10e-9)
+        self.assertAlmostEqual(channel.block_spectrum(p, "fc_noise_v_rthz", [1e7])[0], 20e-9)
+        self.assertAlmostEqual(channel.block_spectrum(p, "fc_noise_v_rthz", [1e3])[0], 15e-9)
+
+
+class Supply(unittest.TestCase):
+    def test_bias_paths_add_to_the_blocks_own(self):
+        p = with_paths(ib_fc_per_vdd=1e-6, ib_fb_per_vdd=2e-7j, vx_per_vdd=1e-13, vout_per_vdd=3e-9,
+                       vx_per_ib_fc=1e-6, vout_per_ib_fc=0.01, vx_per_ib_fb=1e-5, vout_per_ib_fb=0.02)
+        into_vx, into_vout = channel.supply_currents(p, [1e3])
+        self.assertAlmostEqual(into_vx[0], 1e-13 + 1e-12 + 2e-12j, delta=1e-20)
+        self.assertAlmostEqual(into_vout[0], 3e-9 + 1e-8 + 4e-9j, delta=1e-16)
+
+    def test_referred_path_matches_the_models_linear_system(self):
+        _, table = controls()
+        for paths in ({"vx_per_vdd": 1e-12}, {"vout_per_vdd": 1e-9}, {"vx_per_vdd": 2e-12j, "vout_per_vdd": -1e-9}):
+            p = with_paths(**paths)
+            model = channel.Channel(p, table, 1e-6)
+            frequency = np.array([250.0, 1e3, 4e3])
+            into_vx, into_vout = channel.supply_currents(p, frequency)
+            system = np.array([model.record_transfer([f], (x, o))[0] / model.record_transfer([f])[0]
+                               for f, x, o in zip(frequency, into_vx, into_vout)])
+            np.testing.assert_allclose(channel.supply_referred(p, frequency), system, rtol=0.02)
+
+    def test_current_into_vx_is_referred_over_2_pi_f_ci(self):
+        p = with_paths(vx_per_vdd=1e-12)
+        referred = channel.supply_referred(p, [1e3])[0]
+        self.assertAlmostEqual(abs(referred), 1e-12 / (2 * math.pi * 1e3 * CI), delta=1e-9)
+
+    def test_ripple_tone_comes_through_at_the_referred_gain(self):
+        p = with_paths(vout_per_vdd=6e-9)
+        step = 5e-6
+        time = np.arange(200000) * step
+        ripple = 10e-3 * np.sin(2 * math.pi * 1e3 * time)
+        referred = channel.through_supply(ripple, step, p)
+        expected = 10e-3 * abs(channel.supply_referred(p, [1e3])[0])
+        self.assertAlmostEqual(math.sqrt(2) * referred.std(), expected, delta=1e-3 * expected)
 
 
 class Measures(unittest.TestCase):
@@ -238,8 +338,9 @@ class Parameters(unittest.TestCase):
                 channel.load_parameters(self.write(folder, json.dumps(p)))
 
     def test_garbled_values_fail(self):
-        for name, value in (("cf_f", "abc"), ("cf_f", float("nan")), ("cf_f", -1e-13), ("noise_hz", [5.0]),
-                            ("supply_hz", [10.0, 1.0])):
+        for name, value in (("cf_f", "abc"), ("cf_f", float("nan")), ("cf_f", -1e-13), ("block_hz", [5.0]),
+                            ("block_hz", [10.0, 1.0]), ("fc_noise_v_rthz", [-1e-9, 1e-9]),
+                            ("vx_per_vdd_re", [0.0, 0.0, 0.0])):
             with tempfile.TemporaryDirectory() as folder:
                 with self.assertRaises(channel.ModelError, msg=name):
                     channel.load_parameters(self.write(folder, json.dumps(parameters(**{name: value}))))
@@ -280,6 +381,34 @@ class BenchReaders(unittest.TestCase):
             self.assertEqual(len(bench.table(folder, "sweep.txt", 1)), 2)
             with self.assertRaises(bench.BenchError):
                 bench.table(folder, "sweep.txt", 2)
+
+    def preamp_line(self, ports):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as handle:
+                handle.write(f".subckt preamp {ports}\nR1 vx vout 1\n.ends preamp\n")
+            previous = os.environ.get("SIGNOFF_NETLIST")
+            os.environ["SIGNOFF_NETLIST"] = netlist
+            try:
+                return bench.preamp_line()
+            finally:
+                if previous is None:
+                    del os.environ["SIGNOFF_NETLIST"]
+                else:
+                    os.environ["SIGNOFF_NETLIST"] = previous
+
+    def test_core_instance_follows_the_ports_by_name(self):
+        line = self.preamp_line("elec vout vref vdd vss ib_fc ib_fb en_amp en_amp_n en_fb en_fb_n init_n hold\n"
+                                "+ hold_n fast fast_n")
+        self.assertEqual(line.split(), ["Xpre", "elec", "vout", "vref", "vdd", "0", "ib_fc", "ib_fb", "en", "0", "en",
+                                        "0", "init_n", "hold", "hold_n", "fast", "fast_n", "vx", "preamp_probe"])
+        line = self.preamp_line("elec vout vref vdd vss ib_fc ib_fb en_amp en_amp_n en_fb en_fb_n init init_n hold "
+                                "hold_n fast fast_n")
+        self.assertEqual(line.split()[12:14], ["init", "init_n"])
+
+    def test_unknown_core_port_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.preamp_line("elec vout vref vdd vss trim")
 
     def test_spice_numbers(self):
         self.assertEqual(channel.spice_number("10k"), 10e3)
