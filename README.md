@@ -31,8 +31,9 @@ Every analog figure below comes from CI's run of `signoff run signoff/channel.to
 the circuits and testbenches as committed here, which simulates the preamplifier core extracted from its
 layout (capacitance only) and the other blocks as schematics. CI runs psrr and stim_limit on their
 mismatch samples alone, and their nominal figures come from `signoff sim` runs of the same circuits. The
-model's figures come from its own testbench (behavioural model with parameters from block runs at that
-corner). The datasheet gives every figure with its run.
+model's figures come from its own testbenches (behavioural model with parameters from block runs at that
+corner), run with `signoff sim` at each corner and not yet in CI. The datasheet gives every figure with
+its run.
 
 | Row | Limit | tt | slow | fast | Samples |
 |---|---|---|---|---|---|
@@ -49,8 +50,10 @@ corner). The datasheet gives every figure with its run.
 | preamp_pm, discharge_pm, stim_pm | at least 45 deg | 89.4, 63.4, 106.8 | 89.7, 62.1, 99.6 | 89.2, 65.8, 110.9 | |
 | startup | at most 100 us | 13.1 | 14.7 | 13.5 | |
 | function_tt, function: tone error | at most 1 dB | 0.105 | 0.096 | 0.123 | |
-| model_wake (model) | at most 15 % | 0.013 | 0.133 | 0.051 | |
-| model_record_noise (model) | at most 10 uVrms | 4.44 | 4.16 | 4.92 | |
+| model_wake (model) | at most 15 % | 0.137 | 0.032 | 0.124 | |
+| model_record_noise (model) | at most 10 uVrms | 4.47 | 4.21 | 4.93 | |
+| model_noise_err, model_settle_err (model) | at most 15 % | 0.47, 1.93 | 0.50, 1.51 | 0.44, 1.40 | |
+| model_record_blocks (model_record) | at most 10 uVrms | 4.47 | 4.21 | 4.93 | |
 | core_gain (`signoff sim signoff/preamp.toml core`) | 33 to 35 dB | | | | 34.04 to 34.10, 10 at tt in CI, and at slow and fast in earlier runs |
 | logic_bench, logic_reset, logic_verilator | 0 | 0, 0, 0 | | | |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 7998 ns, 0.175 ns | | | |

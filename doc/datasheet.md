@@ -142,7 +142,7 @@ preamplifier core extracted from its layout (capacitance only) and the other blo
 |---|---|---|
 | ac, noise, psrr, stab, supply, startup, stim, wake, recovery, seq | `signoff sim signoff/channel.toml BENCH --corner C --samples N` | extracted core, other blocks schematic |
 | core | `signoff sim signoff/preamp.toml core --corner C --samples N` | extracted core alone, fed by the schematics of the bias block and the level shifters |
-| model | `signoff sim signoff/channel.toml model --corner C` | behavioural model, with parameters from block runs on the extracted core and schematics |
+| model, model_record | `signoff sim signoff/channel.toml model --corner C` | behavioural model, with parameters from block runs on the extracted core and schematics (model_record makes only the block runs and the model's record) |
 | rtl, flow | `python3 benches/rtl.py`, `python3 flow/run.py` | the sequencer in Icarus and Verilator, and its routed block |
 
 In the table, the tt column is the typical figure. A figure in parentheses is the range over the mismatch
@@ -150,7 +150,10 @@ samples of that corner, and Min and Max are the extremes of every figure in the 
 from CI's run of the circuits and testbenches as committed with this datasheet (`.ci/run` on a clean
 clone), except the nominal figures of psrr and stim_limit and the ranges of core_gain at slow and
 fast. CI runs psrr and stim_limit on their mismatch samples alone and core_gain at tt alone, and those
-figures come from `signoff sim` runs of the same circuits and the same drawn core.
+figures come from `signoff sim` runs of the same circuits and the same drawn core. The model rows come
+from `signoff sim` runs of the model and model_record testbenches at each corner, made since the model
+takes its noise and supply path from block runs (design note "Behavioural model that echoed the
+transistors"), and CI has not been run on them yet.
 
 | Row | Parameter | Limit | tt | slow | fast | Min | Max | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -173,8 +176,11 @@ figures come from `signoff sim` runs of the same circuits and the same drawn cor
 | startup | bias start-up to within 5% (us) | at most 100 | 13.05 | 14.65 | 13.45 | 13.05 | 14.65 | startup |
 | function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.105 | | | 0.105 | 0.105 | seq |
 | function | the same at every corner (dB) | at most 1 | 0.105 | 0.096 | 0.123 | 0.096 | 0.123 | seq |
-| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.013 | 0.133 | 0.051 | 0.013 | 0.133 | model |
-| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.44 | 4.16 | 4.92 | 4.16 | 4.92 | model |
+| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.137 | 0.032 | 0.124 | 0.032 | 0.137 | model |
+| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.47 | 4.21 | 4.93 | 4.21 | 4.93 | model |
+| model_noise_err | model's band noise from block runs against the channel's .noise (%) | at most 15 | 0.47 | 0.50 | 0.44 | 0.44 | 0.50 | model |
+| model_settle_err | model's settling from hold's fall in SETTLE against the transistors' (%) | at most 15 | 1.93 | 1.51 | 1.40 | 1.40 | 1.93 | model |
+| model_record_blocks | the record of model_record_noise, block runs only (uVrms) | at most 10 | 4.47 | 4.21 | 4.93 | 4.21 | 4.93 | model_record |
 | logic_bench | failures of the sequencer testbench in Icarus | 0 | 0 | | | | | rtl |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | | | rtl |
 | logic_verilator | failures of the sequencer testbench in Verilator | 0 | 0 | | | | | rtl |
@@ -220,6 +226,28 @@ model through both stimuli at every corner in CI, with parameters from its own b
 Every case meets the 1 ms wake-up. The model holds vx through OFF and sets it in INIT as the circuit does,
 so it gives the same wake-up from either rail, and the transistors agree with it to within a few
 microseconds.
+
+### Noise and supply path of the model
+
+The model computes its noise from block runs as "An Integrated System for Simultaneous, Multichannel
+Neuronal Stimulation and Recording" does in Section II-B-1: ota_fc's input density times (CI + CF + Cin)
+/ CI, ota_fb's output current over j 2 pi f CI, and the electrode's 4kT Re(Z). The supply ripple takes
+the model's own path, from the bias block's output currents per volt of VDD (with the board's feed of
+IREF) and the currents that the core puts into vx and VOUT per volt of VDD and per ampere of bias. No
+figure of the channel's RECORD point enters the model, and the model testbench compares them afterwards.
+
+| Figure | Source | tt | slow | fast |
+|---|---|---|---|---|
+| input noise, 100 Hz to 5 kHz (uVrms) | model, model_noise_uvrms | 4.287 | 4.028 | 4.731 |
+| | channel .noise, noise_uvrms | 4.266 | 4.008 | 4.710 |
+| supply rejection at 1 kHz (dB) | model, model_psrr_db | 77.59 | 76.09 | 77.19 |
+| | channel, psrr_db | 77.43 | 76.01 | 77.04 |
+| settling from hold's fall in SETTLE (us) | model, model_settle_us | 72.5 | 75.5 | 71.8 |
+| | transistors, transistor_settle_us | 71.1 | 74.5 | 70.8 |
+
+The figures come from `signoff sim signoff/channel.toml model --corner C` runs on the extracted core. At
+tt the model's band noise is 3.09 uVrms from ota_fc, 2.83 uVrms from ota_fb and 0.90 uVrms from the
+electrode.
 
 ### Electrode drift over a train of pulses
 
@@ -319,7 +347,7 @@ the project, and the row that it names must fail.
 | Fault | Slip | Caught by |
 |---|---|---|
 | stim_mirror_ratio | the stimulation buffer's output mirrors drawn at 16 units instead of 8 | stim_limit |
-| iref_switch_nmos_only | the PMOS half of the bias block's IREF pin switch left out | model_record_noise (at slow, where the supply rejection falls by about 30 dB) |
+| iref_switch_nmos_only | the PMOS half of the bias block's IREF pin switch left out | model_record_blocks (at slow, where the model's own supply path loses about 30 dB, 14.6 uVrms in a `signoff sim` run of the patched copy) |
 | no_settle | the sequencer skips SETTLE | logic_bench |
 | no_settle_recovery | the same slip, seen by the channel | recovery |
 | array_corners | four dummy units of the capacitor array drawn as working CI units in the layout | LVS of the core |
