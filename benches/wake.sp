@@ -16,7 +16,7 @@ Vwake wake 0 PWL(0 0 0.2m 0 0.200001m {vddd} 3.2m {vddd} 3.200001m 0 5.2m 0 5.20
 Vstim stim_req 0 0
 
 * the nodes that the figures read
-.save v(vout) v(wake) v(elec) v(bath) v(en_bias) v(fast) v(vddd)
+.save v(vout) v(wake) v(elec) v(bath) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_en) v(vddd)
 
 .control
 set num_threads=1
