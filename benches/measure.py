@@ -284,6 +284,39 @@ def stim(wave, values):
             "pulse_pos_v": values["level_electrode_pos"], "pulse_neg_v": values["level_electrode_neg"]}
 
 
+# the buffer counts as driving ELEC while more than this flows at the pin
+RELEASED_A = 1e-6
+
+
+def clock_stop(wave, values):
+    """How long the buffer drives ELEC after the clock's last rising edge, the last one the sequencer
+    acts on. The run counts only if the pulse started, stim_en stays high to the end and the buffer drove
+    at least 10 uA after that edge. A buffer still driving at the end of the watch gives the watch's
+    length, a lower bound."""
+    time = column(wave, "time")
+    threshold = values["vddd"] / 2
+    clock = edges(time, column(wave, "v(clk)"), True, threshold)
+    if not clock:
+        raise MeasureError("no clock edge in the wave file")
+    last = clock[-1]
+    watch = values["watch"]
+    if last + watch > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]} s, before the watch of {watch} s from {last} s")
+    enable = column(wave, "v(stim_en)")
+    starts = edges(time, enable, True, threshold)
+    if len(starts) != 1 or edges(time, enable, False, threshold) or not enable[-1] > threshold:
+        raise MeasureError("stim_en must rise once and stay high to the end of the run")
+    current = np.abs(column(wave, "i(vpin_elec)"))
+    after = (time >= last) & (time <= last + watch)
+    if not current[after].max() >= DRIVEN_A:
+        raise MeasureError(f"at most {current[after].max():.3g} A at ELEC after the last edge: no pulse")
+    driven = np.nonzero(current[after] > RELEASED_A)[0]
+    window = time[after]
+    if driven[-1] == len(window) - 1:
+        print(f"not released: {current[after][-1]:.3g} A at ELEC at {window[-1]} s", file=sys.stderr)
+    return {"stim_drive_us": 1e6 * float(window[driven[-1]] - last)}
+
+
 BENCHES = {"seq": seq, "startup": startup}
 
 

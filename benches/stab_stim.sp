@@ -1,7 +1,9 @@
 * stab_stim: loop gain of the stimulation buffer driving the electrode in STIM_POS
 * The follower's loop closes inside its block, so its loop gain comes from the closed-loop response,
 * T = H / (1 - H). The preamplifier is left out, because its vx has no DC path in STIM, and CI in
-* series with vx's few hundred femtofarads is nothing beside Ce.
+* series with vx's few hundred femtofarads is nothing beside Ce. The phase timer (stim_timer) is left
+* out too: at DC with stim_en high its capacitors sit past the threshold and the buffer would be off.
+* Beside the enables it only adds gate capacitance at the bias diode, which is outside the loop.
 .include board.sp
 .include supplies.sp
 .include stim_mode.sp

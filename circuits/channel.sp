@@ -21,7 +21,8 @@ XPRE elec vout vref vdd vss ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn 
 
 * artifact elimination and stimulation
 XDIS vout vref elec vdd vss ib_dis dis_h dis_hn discharge_amp
-XSTIM vstp vstn elec vdd vss ib_stim stim_en_h stim_en_hn stim_ph_h stim_ph_hn stim_buffer
+XTIM stim_en_h stim_en_hn stim_ph_h stim_ph_hn ib_stim stim_on stim_on_n vdd vss stim_timer
+XSTIM vstp vstn elec vdd vss ib_stim stim_on stim_on_n stim_ph_h stim_ph_hn stim_buffer
 
 * control wiring across the macro
 XCW1 en_bias_h vss cparasitic c=10f

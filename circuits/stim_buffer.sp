@@ -47,9 +47,11 @@ XCC out x cap_cmim w=30u l=30u                    ; 1.35 pF, crossover near 2 MH
 * pulled down in a nanosecond, which showed as 125 uA into 100 ohm at disable. These weak inverters
 * stretch the edges that release the output stage to a few hundred nanoseconds.
 XSI1P en_n_slow en vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XSI1N en_n_slow en vss vss sg13_hv_nmos w=0.5u l=20u ng=1
+XSI1N en_n_slow en si1 vss sg13_hv_nmos w=0.5u l=10u ng=1
+XSI1M si1 en vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 XSI2P en_slow en_n_slow vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XSI2N en_slow en_n_slow vss vss sg13_hv_nmos w=0.5u l=20u ng=1
+XSI2N en_slow en_n_slow si2 vss sg13_hv_nmos w=0.5u l=10u ng=1
+XSI2M si2 en_n_slow vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 
 * off state
 * x is left floating, because pulling it down at disable kicks out through Cc by far more than the limit.

@@ -273,6 +273,46 @@ class Stim(unittest.TestCase):
                 measure.stim({}, stim_values(**changes))
 
 
+def clock_stop_wave(last_edge=805e-6, release=1.3e-3, end=1.86e-3, enable_fall=None, drive=50e-6):
+    """A clock whose last rising edge starts the phase, and a buffer that drives until release."""
+    time = np.arange(0, end + STEP / 2, STEP)
+    clock = np.zeros_like(time)
+    for edge in np.arange(5e-6, last_edge + STEP / 2, 10e-6):
+        clock[(time >= edge) & (time < edge + 5e-6)] = VDDD
+    enable = logic(time, [last_edge + 0.5e-6], [enable_fall] if enable_fall else [])
+    current = np.where((time > last_edge) & (time < release), drive, 1e-10)
+    return {"time": time, "v(clk)": clock, "v(stim_en)": enable, "i(vpin_elec)": current}
+
+
+CLOCK_STOP_VALUES = {"vddd": VDDD, "watch": 1.05e-3}
+
+
+class ClockStop(unittest.TestCase):
+    def test_drive_counts_from_the_last_edge(self):
+        figures = measure.clock_stop(clock_stop_wave(), CLOCK_STOP_VALUES)
+        self.assertAlmostEqual(figures["stim_drive_us"], 1300 - 805, delta=2)
+
+    def test_sinking_current_counts_too(self):
+        figures = measure.clock_stop(clock_stop_wave(drive=-50e-6, release=1.2e-3), CLOCK_STOP_VALUES)
+        self.assertAlmostEqual(figures["stim_drive_us"], 1200 - 805, delta=2)
+
+    def test_buffer_never_released_gives_the_watch(self):
+        figures = measure.clock_stop(clock_stop_wave(release=2e-3), CLOCK_STOP_VALUES)
+        self.assertGreater(figures["stim_drive_us"], 1000)
+
+    def test_no_drive_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.clock_stop(clock_stop_wave(drive=2e-6), CLOCK_STOP_VALUES)
+
+    def test_run_shorter_than_the_watch_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.clock_stop(clock_stop_wave(end=1.5e-3), CLOCK_STOP_VALUES)
+
+    def test_pulse_that_ended_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.clock_stop(clock_stop_wave(enable_fall=1.06e-3), CLOCK_STOP_VALUES)
+
+
 class Files(unittest.TestCase):
     def run_main(self, bench, wave_text, values_text):
         with tempfile.TemporaryDirectory() as folder:
