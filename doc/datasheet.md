@@ -50,6 +50,14 @@ kept through the pulse. The negative phase pulls vx about 0.58 V below VREF, and
 current splitter to VSS, so that none of its current can follow vx down (design note "Held electrode
 voltage moved by each pulse").
 
+The buffer's enable passes through a clockless phase timer (stim_timer), so that a stopped clock can never
+leave ELEC at VSTP or VSTN. While stim_en is high, a 10 nA copy of the buffer's bias charges a 3 pF
+capacitor from the start of each phase, and once it passes about 2 V the buffer's enable is forced low
+and held low until stim_en falls. A normal 250 us phase reaches about 1 V. With the clock stopped at the
+edge that starts STIM_POS, the buffer let go 507 us after that edge at tt (signoff sim clock_stop,
+schematic). The design note "Electrode held at a stimulation level while the clock is stopped" gives
+the times at the other corners.
+
 ### Bias and controls
 
 The bias block copies the 1 uA reference at IREF into cascoded NMOS mirrors for each block (1 uA each, and
