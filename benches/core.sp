@@ -15,8 +15,8 @@ XLS3 hold hold_h hold_hn VDDD VDD 0 level_shifter
 XLS4 fast fast_h fast_hn VDDD VDD 0 level_shifter
 XBIAS IREF VDD 0 en_bias_h en_bias_hn ib_fc ib_fb VDD VDD bias
 
-XPRE ELEC VOUT VREF VDD 0 ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_hn hold_h hold_hn fast_h
-+ fast_hn preamp
+XPRE ELEC VOUT VREF VDD 0 ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_h init_hn hold_h hold_hn
++ fast_h fast_hn preamp
 
 .control
 set num_threads=1

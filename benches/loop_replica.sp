@@ -24,7 +24,9 @@ XBIAS iref vdd vss en_bias_h en_bias_hn ib_fc ib_fb ib_dis vdd bias
 Xfc vref vx fc_out vdd vss ib_fc en_amp_h en_amp_hn ota_fc
 Xfb vout vref vx vdd vss ib_fb en_bias_h en_bias_hn hold_h hold_hn fast_h fast_hn ota_fb
 Xcap elec vx vout vss cap_array
-XMinit vout init_hn vx vref sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMinit_out vout init_h init_mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMinit_in init_mid init_h vx vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMinit_shunt init_mid init_hn vref vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XCw_vx vx vss cparasitic c=190f
 XCw_vx_elec vx elec cparasitic c=90f
 XCw_vout vout vss cparasitic c=10f

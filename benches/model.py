@@ -101,12 +101,13 @@ def core_lines(env):
     return bias_lines(env) + f"""Vvx vx 0 {vref}
 Vo vout 0 {vref}
 Velec elec 0 {vref + 0.1}
-Vinit init_n 0 {vdd}
+Vinit init 0 0
+Vinit_n init_n 0 {vdd}
 Vhold hold 0 0
 Vhold_n hold_n 0 {vdd}
 Vfast fast 0 {vdd}
 Vfast_n fast_n 0 0
-Xpre elec vout vref vdd 0 ib_fc ib_fb en 0 en 0 init_n hold hold_n fast fast_n vx preamp_probe
+Xpre elec vout vref vdd 0 ib_fc ib_fb en 0 en 0 init init_n hold hold_n fast fast_n vx preamp_probe
 Vib_dis ib_dis 0 {vdd - 1}
 Vib_stim ib_stim 0 {vdd - 1}
 """
@@ -165,11 +166,8 @@ def control_levels(env, states):
     vdd = env["SIGNOFF_VDD"]
     lines = []
     for name, level in states.items():
-        if name == "init":
-            lines.append(f"alter vinit dc={0 if level else vdd}")
-        else:
-            lines.append(f"alter v{name} dc={vdd if level else 0}")
-            lines.append(f"alter v{name}_n dc={0 if level else vdd}")
+        lines.append(f"alter v{name} dc={vdd if level else 0}")
+        lines.append(f"alter v{name}_n dc={0 if level else vdd}")
     return "\n".join(lines)
 
 
@@ -260,13 +258,10 @@ def edges_deck(env):
     for name, steps in points.items():
         high = " ".join(f"{time:.9g} {vdd * level:.6g}" for time, level in steps)
         low = " ".join(f"{time:.9g} {vdd * (1 - level):.6g}" for time, level in steps)
-        if name == "init":
-            lines.append(f"Vinit init_n 0 PWL({low})")
-        else:
-            lines.append(f"V{name} {name} 0 PWL({high})")
-            lines.append(f"V{name}_n {name}_n 0 PWL({low})")
+        lines.append(f"V{name} {name} 0 PWL({high})")
+        lines.append(f"V{name}_n {name}_n 0 PWL({low})")
     text = core_lines(env)
-    for name in ("Vinit init_n", "Vhold hold", "Vhold_n hold_n", "Vfast fast", "Vfast_n fast_n"):
+    for name in ("Vinit init", "Vinit_n init_n", "Vhold hold", "Vhold_n hold_n", "Vfast fast", "Vfast_n fast_n"):
         text = re.sub(r"^" + re.escape(name) + r" 0 .*$", "", text, flags=re.M)
     stop = EDGE_START + len(EDGES) * EDGE_WINDOW
     return text + "\n".join(lines) + """

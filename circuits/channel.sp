@@ -16,7 +16,7 @@ XLS7 stim_ph stim_ph_h stim_ph_hn vddd vdd vss level_shifter
 XBIAS iref vdd vss en_bias_h en_bias_hn ib_fc ib_fb ib_dis ib_stim bias
 
 * recording
-XPRE elec vout vref vdd vss ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_hn hold_h hold_hn fast_h fast_hn
+XPRE elec vout vref vdd vss ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_h init_hn hold_h hold_hn fast_h fast_hn
 + preamp
 
 * artifact elimination and stimulation
@@ -26,7 +26,8 @@ XSTIM vstp vstn elec vdd vss ib_stim stim_en_h stim_en_hn stim_ph_h stim_ph_hn s
 * control wiring across the macro
 XCW1 en_bias_h vss cparasitic c=10f
 XCW2 en_amp_h vss cparasitic c=10f
-XCW8 init_hn vss cparasitic c=10f
+XCW8 init_h vss cparasitic c=10f
+XCW9 init_hn vss cparasitic c=10f
 XCW3 hold_h vss cparasitic c=10f
 XCW4 fast_h vss cparasitic c=10f
 XCW5 dis_h vss cparasitic c=10f

@@ -71,10 +71,10 @@ xsource_out source_mid source_diode source_src vdd sg13_hv_pmos w=4.8u l=3u ng=8
 xsource_match split source_replica source_mid vdd sg13_hv_pmos w=4.8u l=3u ng=8         $ same as xsource_replica
 
 * splitter, 1/40 of the PMOS current into vx
-* Both devices are diodes from split, to inn and to vx, which ota_fc holds within millivolts of each
-* other. They see the same gate and drain voltages in both states, so their ratio holds from
-* nanoamperes to picoamperes, and only an NMOS source junction sits on vx.
-xsplit_ref split split inn vss sg13_hv_nmos w=31.2u l=3.2u ng=39    $ 39 units of 0.8u/3.2u
+* Both devices are diodes from split, to ref_return and to vx, which the return follower and ota_fc
+* hold within millivolts of VREF. They see the same gate and drain voltages in both states, so their
+* ratio holds from nanoamperes to picoamperes, and only an NMOS source junction sits on vx.
+xsplit_ref split split ref_return vss sg13_hv_nmos w=31.2u l=3.2u ng=39 $ 39 units of 0.8u/3.2u
 xsplit_out split split out vss sg13_hv_nmos w=0.8u l=3.2u ng=1      $ one unit, 4.4 mV sigma
 
 * split to vss while hold is high
@@ -88,6 +88,22 @@ xsplit_clamp split hold vss vss sg13_hv_nmos w=0.5u l=1u ng=1     $ long, for li
 * the source side gave 0.9 fC more than the sink side at tt (6 mV at VOUT). This gate area on
 * diode_p returns that charge through the sink side, and as a MOS capacitance it tracks the
 * splitter's gates over the corners, where a cap_cmim did not.
-xlag vss diode_p vss vss sg13_hv_nmos w=98u l=10u ng=7              $ 980 um2 of gate, set by the handover charge of the drawn core at tt
+xlag vss diode_p vss vss sg13_hv_nmos w=98u l=10u ng=10             $ 980 um2 of gate, set by the handover charge of the drawn core at tt
+
+* return follower
+* xsplit_ref's 39/40 of the source side would otherwise flow into the VREF pin, 21.5 nA in the fast
+* state and almost nothing in RECORD and hold, so kilohms behind the pin would move VOUT at every
+* mode change. This two-stage follower holds ref_return at inn and sinks that current to vss.
+* The keep-alive holds xreturn_sink on while the splitter carries nothing, and the loop gain keeps
+* ref_return within a few tens of microvolts as the load steps from 22 nA to picoamperes.
+xreturn_tail return_tail ibias vdd vdd sg13_hv_pmos w=1u l=4u ng=1          $ about 2 nA
+xreturn_plus return_diode ref_return return_tail vdd sg13_hv_pmos w=2u l=8u ng=1 $ large for offset and flicker
+xreturn_minus return_gate inn return_tail vdd sg13_hv_pmos w=2u l=8u ng=1  $ matches xreturn_plus
+xreturn_diode return_diode return_diode vss vss sg13_hv_nmos w=2u l=8u ng=1 $ same
+xreturn_load return_gate return_diode vss vss sg13_hv_nmos w=2u l=8u ng=1  $ matches xreturn_diode
+xreturn_sink ref_return return_gate vss vss sg13_hv_nmos w=2u l=1u ng=1     $ keep-alive plus the splitter
+xreturn_keep ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1          $ two diode units, about 18 nA
+xreturn_comp return_gate ref_return return_gate vss sg13_hv_nmos w=2u l=10u ng=1 $ Miller capacitance, inverted
+xreturn_off return_gate en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ xreturn_sink off in OFF
 
 .ends ota_fb

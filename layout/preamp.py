@@ -445,15 +445,26 @@ for index in range(10):
 pull_down = device("nmosHV", 17.2, -42.0, w="1u", l="0.45u", ng=1)
 tap("p", 17.0, -40.1, 18.3, -39.3)
 
-# INIT switch in its own well on vref, between the array and the pair
-INIT_X, INIT_Y = 70.0, -5.8
-init = device("pmosHV", INIT_X, INIT_Y, w="0.3u", l="0.4u", ng=1)
-gate = init.gates[0]
-box("GatPoly", gate.left, gate.bottom + 0.05, gate.right, INIT_Y - 0.63)
-poly_contact(gate.center().x, INIT_Y - 0.48)
-tap("n", INIT_X - 1.5, INIT_Y - 0.15, INIT_X - 0.6, INIT_Y + 0.45)
-box("NWell", INIT_X - 2.12, INIT_Y - 0.77, INIT_X + 1.7, INIT_Y + 1.07)
-box("ThickGateOx", INIT_X - 2.12, INIT_Y - 0.77, INIT_X + 1.7, INIT_Y + 1.07)
+# INIT T-switch between the array and the pair: the series pair as one two-finger device on
+# vout, init_mid and vx, the shunt from init_mid to vref beside it, and a substrate tie to the shield
+INIT_Y = -6.1
+series = device("nmosHV", 66.0, INIT_Y, w="1.2u", l="0.45u", ng=2)
+shunt = device("nmosHV", 63.5, INIT_Y, w="0.3u", l="0.45u", ng=1)
+GATE_Y = INIT_Y - 0.48
+for unit in (series, shunt):
+    for gate in unit.gates:
+        box("GatPoly", gate.left, gate.bottom + 0.05, gate.right, GATE_Y - 0.15)
+    box("GatPoly", unit.gates[0].left, GATE_Y - 0.15, unit.gates[-1].right, GATE_Y + 0.15)
+    poly_contact(unit.gates[0].center().x, GATE_Y)
+tap("p", 60.5, INIT_Y, 61.5, INIT_Y + 0.6)
+box("Metal1", 60.8, INIT_Y + 0.3, 61.2, -FRAME + 0.5)
+box("ThickGateOx", 60.0, GATE_Y - 0.5, series.box.right + 0.3, INIT_Y + 1.1)
+
+INIT_MID_Y = -3.9
+for x in (shunt.x[1], series.x[1]):
+    box("Metal1", x - 0.08, INIT_Y, x + 0.08, INIT_MID_Y)
+    via(x, INIT_MID_Y, "Metal1", "Metal2")
+wire("Metal2", [(shunt.x[1], INIT_MID_Y), (series.x[1], INIT_MID_Y)], 0.3)
 
 # ota_fc wiring
 SINK_LINES = {net: sinks["lines"][4, net] for net in ("fold_l", "fold_r", "vbn")}
@@ -464,15 +475,15 @@ VX_Y = -4.6
 via(VX_X, VX_Y, "Metal2", "Metal4")
 wire("Metal4", [(VX_X, -FRAME - 1.0), (VX_X, UPPER - 1.6)], 0.3)
 via(VX_X, UPPER - 1.6, "Metal2", "Metal4")
-box("Metal1", init.x[0] - 0.08, INIT_Y, init.x[0] + 0.08, VX_Y)
-via(init.x[0], VX_Y, "Metal1", "Metal2")
-wire("Metal2", [(init.x[0], VX_Y), (VX_X, VX_Y)], 0.3)
+box("Metal1", series.x[2] - 0.08, INIT_Y, series.x[2] + 0.08, VX_Y)
+via(series.x[2], VX_Y, "Metal1", "Metal2")
+wire("Metal2", [(series.x[2], VX_Y), (VX_X, VX_Y)], 0.3)
 
 # vout: CF's plate, INIT drain, XM10, XM6
 VOUT_Y = -5.8
 via(VOUT_X, VOUT_Y, "Metal2", "TopMetal2")
-via(init.x[1], INIT_Y + 0.15, "Metal1", "Metal2")
-wire("Metal2", [(init.x[1], INIT_Y + 0.15), (init.x[1], VOUT_Y), (VOUT_X, VOUT_Y)], 0.3)
+via(series.x[0], VOUT_Y, "Metal1", "Metal2")
+wire("Metal2", [(series.x[0], VOUT_Y), (VOUT_X, VOUT_Y)], 0.3)
 OUT_X = 152.6
 wire("Metal3", [(VOUT_X, VOUT_Y), (OUT_X, VOUT_Y)], 0.4)
 via(OUT_X, VOUT_Y, "Metal3", "Metal4")
@@ -485,12 +496,12 @@ via(CASC_END, CASC_TRACK["out"], "Metal2", "Metal3")
 wire("Metal3", [(CASC_END, CASC_TRACK["out"]), (OUT_X, CASC_TRACK["out"])], 0.3)
 via(OUT_X, CASC_TRACK["out"], "Metal3", "Metal4")
 
-# vref: non-inverting gates and INIT's well
+# vref: non-inverting gates and the shunt
 VREF_X, VREF_Y = PAIR_RIGHT + 1.0, -7.3
 via(VREF_X, UPPER - 1.0, "Metal2", "Metal3")
-wire("Metal3", [(VREF_X, UPPER - 1.0), (VREF_X, VREF_Y), (INIT_X - 1.05, VREF_Y)], 0.3)
-via(INIT_X - 1.05, VREF_Y, "Metal1", "Metal3")
-box("Metal1", INIT_X - 1.2, VREF_Y, INIT_X - 0.9, INIT_Y + 0.1)
+shunt_ref = (shunt.x[0], INIT_Y + 0.15)
+via(*shunt_ref, "Metal1", "Metal3")
+wire("Metal3", [(VREF_X, UPPER - 1.0), (VREF_X, VREF_Y), (shunt_ref[0], VREF_Y), shunt_ref], 0.3)
 
 # fold_l and fold_r: pair ends, sink drains, cascode sources
 for net, y_pair, y_casc in (("fold_l", UPPER + 6.5, CASC_TRACK["fold_l"]), ("fold_r", PAIR_Y + 4.5, CASC_TRACK["fold_r"])):
@@ -926,11 +937,18 @@ tap("p", N_LEFT - 1.0, ROW_Y - 1.8, N_RIGHT, ROW_Y - 0.8)
 to_bus(N_LEFT - 0.5, ROW_Y - 1.3, "vss", "Metal1", rising=True)
 box("ThickGateOx", N_LEFT - 1.3, ROW_Y - 2.1, N_RIGHT + 0.3, ROW_Y + 3.1)
 
-# xlag, a gate capacitor, in two halves
+# xlag, a gate capacitor, in two halves under the rows of small devices
+# Its risers cross those rows on Metal4, so each takes a place clear of the rows' own risers.
+def clear_of_risers(candidates):
+    free = [x for x in candidates if all(abs(x - riser) > 1.0 for riser in risers)]
+    assert free, f"no place for a riser among {candidates}"
+    return free[-1]
+
+
 w, l, ng = FB["xlag"]
 assert net_of("xlag", "d") == net_of("xlag", "s") == "vss"
-LAG_Y = snap(ROW_Y - 3.5 - w / ng, 0.01)
-x = N_RIGHT + 3.0
+LAG_Y = snap(ROW_Y - 5.0 - w / ng, 0.01)
+x = 4.0
 for fingers in (ng - ng // 2, ng // 2):
     unit = device("nmosHV", x, LAG_Y, w=f"{w / ng * fingers:g}u", l=f"{l:g}u", ng=fingers)
     lag_bar = snap(unit.gates[0].top + 0.15, 0.01)
@@ -938,11 +956,12 @@ for fingers in (ng - ng // 2, ng // 2):
     for gate in unit.gates:
         poly_contact(gate.center().x, lag_bar)
     wire("Metal1", [(unit.gates[0].center().x, lag_bar), (unit.gates[-1].center().x, lag_bar)], 0.3)
-    to_bus(unit.gates[-1].center().x, lag_bar, net_of("xlag", "g"), "Metal1", rising=True)
+    rise = clear_of_risers([gate.center().x for gate in unit.gates])
+    to_bus(rise, lag_bar, net_of("xlag", "g"), "Metal1", rising=True)
     for strip in unit.x:
         box("Metal1", strip - 0.08, LAG_Y - 1.3, strip + 0.08, LAG_Y)
     tap("p", x - 0.3, LAG_Y - 1.8, unit.box.right, LAG_Y - 0.8)
-    to_bus(unit.x[0], LAG_Y - 1.3, "vss", "Metal1", rising=True)
+    to_bus(clear_of_risers(unit.x), LAG_Y - 1.3, "vss", "Metal1", rising=True)
     box("ThickGateOx", x - 0.6, LAG_Y - 2.1, unit.box.right + 0.3, lag_bar + 0.6)
     x = unit.box.right + 3.0
 unplaced = set(FB) - placed_fb
@@ -988,7 +1007,8 @@ label("vss", "Metal1", VSS_X, -20.0)
 label("ib_fc", "Metal1", switch["XMsw"].x[1], SWITCH_Y + 1.0)
 label("en_amp", "Metal1", pu_gates[0], SWITCH_Y + 1.48)
 label("en_amp_n", "Metal3", 100.0, EN_N_Y)
-label("init_n", "Metal1", init.gates[0].center().x, INIT_Y - 0.48)
+label("init", "Metal1", series.gates[0].center().x, GATE_Y)
+label("init_n", "Metal1", shunt.gates[0].center().x, GATE_Y)
 
 # output
 os.makedirs(os.path.dirname(GDS), exist_ok=True)

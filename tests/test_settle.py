@@ -138,6 +138,18 @@ class Attempts(unittest.TestCase):
         self.assertTrue(settle.SETTLE_ATTEMPTS[0][1], "the first settling attempt must need plain Newton")
 
 
+class Parameters(unittest.TestCase):
+    def test_header_value_wins_over_the_deck_default(self):
+        deck = ".param rvref=100\nRvref bath vref_r {rvref}\n.param vx_start=0\n"
+        header = ".param vdd=3.3\n.param rvref=10000\n"
+        self.assertEqual(settle.without_header_parameters(deck, header),
+                         "Rvref bath vref_r {rvref}\n.param vx_start=0\n")
+
+    def test_deck_default_stays_without_a_header_value(self):
+        deck = ".PARAM Rvref = 100\nR1 a b 1k\n"
+        self.assertEqual(settle.without_header_parameters(deck, ".param vdd=3.3\n"), deck)
+
+
 class Kind(unittest.TestCase):
     def test_control_set_chooses_the_start(self):
         self.assertIs(settle.kind(".include /b/sequencer.sp\n.include /b/board.sp\n"), settle.transient_first)
@@ -156,7 +168,9 @@ XCf vout vx cap_cmim w=10u l=10u
 .ends cap_array
 .subckt preamp elec vout vref vdd vss
 Xcap elec vx vout vss cap_array
-XMinit vout init_n vx vref sg13_hv_pmos w=0.3u l=0.4u
+XMinit_out vout init init_mid vss sg13_hv_nmos w=0.6u l=0.45u
+XMinit_in init_mid init vx vss sg13_hv_nmos w=0.6u l=0.45u
+XMinit_shunt init_mid init_n vref vss sg13_hv_nmos w=0.3u l=0.45u
 .ends preamp
 """
 
