@@ -8,8 +8,11 @@ Rvdd vdd_r VDD 1
 * logic supply of the level shifters
 Vpin_vddd vsupd VDDD 0
 
-* bath and stimulation levels from the platform, each through 100 ohm
-Rvref bath VREF 100
+* bath and stimulation levels from the platform, each through 100 ohm, ammeter at the VREF pin
+* rvref can be raised with --at to find the largest source impedance that the channel tolerates.
+.param rvref=100
+Rvref bath vref_r {rvref}
+Vpin_vref vref_r VREF 0
 Rstp vstp0 VSTP 100
 Rstn vstn0 VSTN 100
 

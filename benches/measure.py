@@ -136,6 +136,48 @@ def electrode_shift(wave, values):
     return max(shifts)
 
 
+CONTROL_COLUMNS = ("v(en_bias)", "v(en_amp)", "v(init)", "v(hold)", "v(fast)", "v(dis)", "v(stim_en)", "v(stim_ph)")
+PIN_COLUMN = "i(vpin_vref)"
+# A stretch shorter than a clock cycle lies between the edges of one cycle, which land within the
+# bridges' 20 ns of each other, or is the deck's own start before reset has set the controls.
+SHORTEST_MODE_S = 5e-6
+EDGE_MARGIN_S = 1e-6
+
+
+def mode_bounds(wave, values):
+    """Start and end of each stretch over which no control changes."""
+    time = column(wave, "time")
+    threshold = values["vddd"] / 2
+    changes = sorted(t for name in CONTROL_COLUMNS for rising in (True, False)
+                     for t in edges(time, column(wave, name), rising, threshold))
+    bounds = [float(time[0])] + changes + [float(time[-1])]
+    return [(start, stop) for start, stop in zip(bounds, bounds[1:]) if stop - start >= SHORTEST_MODE_S]
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a sampled signal from start to stop, with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def vref_pin(wave, values):
+    """Largest magnitude of the settled current into the VREF pin in one mode, in A.
+
+    Each stretch is averaged over its later half, up to a microsecond before the next change. When en_amp
+    or dis switches, ota_fc's pair and the discharge amplifier's input move up to 0.5 pC through the pin
+    within about 9 us, which would read as tens of nanoamperes over a one-cycle stretch although the pin
+    carries no DC current. The recovery testbench writes 1 us steps, so a change found by interpolation
+    can lie up to a step after the spike that it caused."""
+    time = column(wave, "time")
+    current = column(wave, PIN_COLUMN)
+    modes = mode_bounds(wave, values)
+    if len(modes) < 2:
+        raise MeasureError(f"only {len(modes)} modes in the wave file")
+    return max(abs(mean_over(time, current, (start + stop) / 2, stop - EDGE_MARGIN_S)) for start, stop in modes)
+
+
 def wake(wave, values):
     time = column(wave, "time")
     requests = edges(time, column(wave, "v(wake)"), True, values["vddd"] / 2)
@@ -145,7 +187,8 @@ def wake(wave, values):
     vout = column(wave, "v(vout)")
     band = band_of(values)
     times = [last_exit(time, vout, values["vout_settled"], band, t, t + watch) for t in requests]
-    return {"wake_ms": 1e3 * max(times), "elec_shift_mv": 1e3 * electrode_shift(wave, values)}
+    return {"wake_ms": 1e3 * max(times), "elec_shift_mv": 1e3 * electrode_shift(wave, values),
+            "vref_pin_na": 1e9 * vref_pin(wave, values)}
 
 
 # the same figures from the long run with 20 ms in OFF
@@ -175,7 +218,7 @@ def recovery(wave, values):
     vout = column(wave, "v(vout)")
     delay = last_exit(time, vout, values["vout_settled"], band_of(values), ends[0], ends[0] + watch)
     shift = held_shift(wave, starts[0], ends[0] + watch)
-    return {"recovery_ms": 1e3 * delay, "elec_held_shift_mv": 1e3 * shift}
+    return {"recovery_ms": 1e3 * delay, "elec_held_shift_mv": 1e3 * shift, "vref_pin_na": 1e9 * vref_pin(wave, values)}
 
 
 def pulse_levels(wave, values, average=20e-6):

@@ -21,7 +21,7 @@ wrnodev nodes.txt
 echo "watch 3e-3" > values.txt
 let vddd_level = v(vddd)[length(v(vddd)) - 1]
 echo "vddd $&vddd_level" >> values.txt
-linearize v(vout) v(stim_en) v(elec) v(bath)
-wrdata wave.txt v(vout) v(stim_en) v(elec) v(bath)
+linearize v(vout) v(stim_en) v(elec) v(bath) i(vpin_vref) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_ph)
+wrdata wave.txt v(vout) v(stim_en) v(elec) v(bath) i(vpin_vref) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_ph)
 .endc
 .end

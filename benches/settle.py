@@ -29,6 +29,7 @@ FAILURES = ("timestep too small", "error", "fatal", "no convergence", "unable to
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 INITIAL = re.compile(r"^\.ic\s.*$\n?", re.M | re.I)
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.M | re.I)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$\n?", re.M | re.S | re.I)
 
 CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim_ph")
@@ -119,14 +120,24 @@ def without_initial_conditions(text):
     return INITIAL.sub("", inline(text))
 
 
+def without_header_parameters(text, header):
+    """A deck's own default of a parameter that the header sets (a corner's, or one given with --at)
+    would override it, since ngspice keeps the last .param, so the deck's line goes, as signoff does."""
+    names = set(PARAMETER.findall(header))
+    return "".join(line for line in text.splitlines(True)
+                   if not any(name.lower() in names for name in PARAMETER.findall(line)))
+
+
 def run(folder, name, title, text, newton=True):
     """One ngspice run in the run folder. Unless newton is false, its operating point must come from
     plain Newton: the fallbacks leave conductances of about 1 pS on every node, which put picoamperes
     into vx for the whole transient."""
     deck = os.path.join(folder, name + ".sp")
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read().lower()
     with open(deck, "w") as handle:
         handle.write(f"* {title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
-        handle.write(inline(text))
+        handle.write(without_header_parameters(inline(text), header))
         handle.write(".end\n")
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:

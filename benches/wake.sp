@@ -26,6 +26,6 @@ wrnodev nodes.txt
 echo "watch 3e-3" > values.txt
 let vddd_level = v(vddd)[length(v(vddd)) - 1]
 echo "vddd $&vddd_level" >> values.txt
-wrdata wave.txt v(vout) v(wake) v(elec) v(bath) v(en_bias) v(fast)
+wrdata wave.txt v(vout) v(wake) v(elec) v(bath) i(vpin_vref) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_en) v(stim_ph)
 .endc
 .end

@@ -110,7 +110,87 @@ def wake_wave(first_tau, second_tau, gain=50.0, first_shift=3e-3, second_shift=1
     values = {"vddd": VDDD, "watch": 3e-3, "vout_settled": settled, "gain_db": 20 * math.log10(gain)}
     wave = {"time": time, "v(vout)": vout, "v(wake)": wake, "v(en_bias)": en_bias, "v(fast)": fast,
             "v(elec)": elec, "v(bath)": bath}
-    return wave, values
+    return with_pin(wave), values
+
+
+def with_pin(wave, current=0.0):
+    """The VREF pin's current and the controls that a wave file from the channel also holds."""
+    time = wave["time"]
+    for name in measure.CONTROL_COLUMNS:
+        wave.setdefault(name, np.zeros_like(time))
+    wave[measure.PIN_COLUMN] = np.full_like(time, current)
+    return wave
+
+
+def modes_wave(levels, step=0.1e-6):
+    """Controls that change at 0.1, 0.3 and 0.6 ms, with a known pin current in each of the four modes."""
+    time = np.arange(0, 1e-3, step)
+    changes = (0.1e-3, 0.3e-3, 0.6e-3)
+    wave = with_pin({"time": time})
+    wave["v(en_bias)"] = logic(time, [changes[0]])
+    wave["v(hold)"] = logic(time, [changes[1]], [changes[2]])
+    wave["v(init)"] = logic(time, [changes[1] + 20e-9])
+    current = np.select([time < t for t in changes], levels[:3], levels[3])
+    wave[measure.PIN_COLUMN] = current
+    return wave, {"vddd": VDDD}
+
+
+class VrefPin(unittest.TestCase):
+    def test_largest_mode_in_both_orders_and_signs(self):
+        for levels in ((1e-9, 4e-9, -9e-9, 2e-9), (1e-9, -9e-9, 4e-9, 2e-9), (9e-9, 1e-9, 4e-9, -2e-9)):
+            wave, values = modes_wave(levels)
+            self.assertAlmostEqual(measure.vref_pin(wave, values), 9e-9, delta=0.05e-9)
+
+    def test_mean_not_peak(self):
+        wave, values = modes_wave((0.0, 0.0, 0.0, 0.0))
+        time = wave["time"]
+        # 2 pC in a 1 us spike late in the mode from 0.3 to 0.6 ms, averaged from 0.45 to 0.599 ms
+        spike = (time > 0.5e-3 - 0.05e-6) & (time < 0.501e-3 - 0.05e-6)
+        wave[measure.PIN_COLUMN] = np.where(spike, 2e-6, 0.0)
+        self.assertAlmostEqual(measure.vref_pin(wave, values), 2e-12 / 0.149e-3, delta=0.2e-9)
+
+    def test_switching_charge_is_left_out(self):
+        wave, values = modes_wave((1e-9, 1e-9, 1e-9, 1e-9))
+        time = wave["time"]
+        current = wave[measure.PIN_COLUMN]
+        # 1 pC just after the change at 0.3 ms, and the next change's spike half a step early
+        current[(time >= 0.3e-3) & (time < 0.302e-3)] = 0.5e-6
+        current[(time >= 0.5995e-3) & (time < 0.6e-3)] = -2e-6
+        self.assertAlmostEqual(measure.vref_pin(wave, values), 1e-9, delta=0.01e-9)
+
+    def test_edges_of_one_cycle_are_one_change(self):
+        wave, values = modes_wave((1e-9, 2e-9, 3e-9, 4e-9))
+        bounds = measure.mode_bounds(wave, values)
+        self.assertEqual(len(bounds), 4)
+        self.assertAlmostEqual(bounds[2][0], 0.3e-3, delta=0.2e-6)
+
+    def test_start_before_reset_is_left_out(self):
+        wave, values = modes_wave((1e-9, 2e-9, 3e-9, 4e-9))
+        time = wave["time"]
+        wave["v(en_amp)"] = logic(time, [], [1e-6])
+        wave["v(en_amp)"][time < 1e-6] = VDDD
+        wave[measure.PIN_COLUMN] = np.where(time < 0.9e-6, 1e-3, wave[measure.PIN_COLUMN])
+        self.assertAlmostEqual(measure.vref_pin(wave, values), 4e-9, delta=0.05e-9)
+
+    def test_missing_column_fails(self):
+        for name in (measure.PIN_COLUMN, "v(dis)"):
+            wave, values = modes_wave((1e-9, 2e-9, 3e-9, 4e-9))
+            del wave[name]
+            with self.assertRaises(measure.MeasureError):
+                measure.vref_pin(wave, values)
+
+    def test_no_mode_change_fails(self):
+        time = np.arange(0, 1e-3, 1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.vref_pin(with_pin({"time": time}, 1e-9), {"vddd": VDDD})
+
+    def test_wake_and_recovery_report_it(self):
+        wave, values = wake_wave(0.15e-3, 0.05e-3)
+        wave[measure.PIN_COLUMN] = np.where(wave["v(fast)"] > VDDD / 2, 21.5e-9, 0.1e-9)
+        self.assertAlmostEqual(measure.wake(wave, values)["vref_pin_na"], 21.5, delta=0.1)
+        wave, values = Recovery.held_wave(None, 0.1)
+        wave[measure.PIN_COLUMN] = np.where(wave["v(stim_en)"] > VDDD / 2, -3e-9, 1e-9)
+        self.assertAlmostEqual(measure.recovery(wave, values)["vref_pin_na"], 3.0, delta=0.05)
 
 
 class Wake(unittest.TestCase):
@@ -157,8 +237,8 @@ class Recovery(unittest.TestCase):
         stim_en = logic(time, [1.5e-3], [2e-3])
         values = {"vddd": VDDD, "watch": 2.5e-3, "vout_settled": 1.5, "gain_db": 20 * math.log10(50.0)}
         bath = np.full_like(time, 1.5)
-        figure = measure.recovery({"time": time, "v(vout)": vout, "v(stim_en)": stim_en,
-                                   "v(elec)": bath + 0.1, "v(bath)": bath}, values)
+        figure = measure.recovery(with_pin({"time": time, "v(vout)": vout, "v(stim_en)": stim_en,
+                                            "v(elec)": bath + 0.1, "v(bath)": bath}), values)
         self.assertAlmostEqual(figure["recovery_ms"], 0.1 * math.log(40), delta=0.01)
 
     def held_wave(self, after):
@@ -166,8 +246,8 @@ class Recovery(unittest.TestCase):
         bath = np.full_like(time, 1.5)
         elec = bath + np.where(time < 1.5e-3, 0.1, after)
         elec[(time >= 1.5e-3) & (time < 2e-3)] = 1.0
-        wave = {"time": time, "v(vout)": np.full_like(time, 1.5), "v(stim_en)": logic(time, [1.5e-3], [2e-3]),
-                "v(elec)": elec, "v(bath)": bath}
+        wave = with_pin({"time": time, "v(vout)": np.full_like(time, 1.5), "v(stim_en)": logic(time, [1.5e-3], [2e-3]),
+                         "v(elec)": elec, "v(bath)": bath})
         values = {"vddd": VDDD, "watch": 2.5e-3, "vout_settled": 1.5, "gain_db": 20 * math.log10(50.0)}
         return wave, values
 
