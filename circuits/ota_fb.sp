@@ -93,17 +93,26 @@ xlag vss diode_p vss vss sg13_hv_nmos w=98u l=10u ng=10             $ 980 um2 of
 * return follower
 * xsplit_ref's 39/40 of the source side would otherwise flow into the VREF pin, 21.5 nA in the fast
 * state and almost nothing in RECORD and hold, so kilohms behind the pin would move VOUT at every
-* mode change. This two-stage follower holds ref_return at inn and sinks that current to vss.
-* The keep-alive holds xreturn_sink on while the splitter carries nothing, and the loop gain keeps
-* ref_return within a few tens of microvolts as the load steps from 22 nA to picoamperes.
-xreturn_tail return_tail ibias vdd vdd sg13_hv_pmos w=1u l=4u ng=1          $ about 2 nA
+* mode change. This two-stage follower holds ref_return at inn and sinks that current to vss, and
+* the keep-alive holds xreturn_sink on while the splitter carries nothing.
+* It must settle within about a microsecond when fast falls, because the splitter's ratio is off for
+* as long as ref_return is off VREF. A first cut with a 2 nA tail and an 18 nA keep-alive dipped by
+* 22 mV and left 0.36 fC more on vx at the handover than the splitter on inn did (3.3 mV at VOUT).
+xreturn_tail_1 return_tail ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1        $ two diode units each, about 35 nA in all
+xreturn_tail_2 return_tail ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 xreturn_plus return_diode ref_return return_tail vdd sg13_hv_pmos w=2u l=8u ng=1 $ large for offset and flicker
 xreturn_minus return_gate inn return_tail vdd sg13_hv_pmos w=2u l=8u ng=1  $ matches xreturn_plus
-xreturn_diode return_diode return_diode vss vss sg13_hv_nmos w=2u l=8u ng=1 $ same
-xreturn_load return_gate return_diode vss vss sg13_hv_nmos w=2u l=8u ng=1  $ matches xreturn_diode
+xreturn_diode return_diode return_diode vss vss sg13_hv_nmos w=2u l=4u ng=1 $ shorter than the pair, to fit the row
+xreturn_load return_gate return_diode vss vss sg13_hv_nmos w=2u l=4u ng=1  $ matches xreturn_diode
 xreturn_sink ref_return return_gate vss vss sg13_hv_nmos w=2u l=1u ng=1     $ keep-alive plus the splitter
-xreturn_keep ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1          $ two diode units, about 18 nA
-xreturn_comp return_gate ref_return return_gate vss sg13_hv_nmos w=2u l=10u ng=1 $ Miller capacitance, inverted
+* The keep-alive is five 2u/1u devices, about 88 nA, so the splitter's step is a fifth of the sink's
+* current. They are separate instances because only 2 um wide devices fit in the layout's row.
+xreturn_keep_1 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xreturn_keep_2 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xreturn_keep_3 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xreturn_keep_4 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xreturn_keep_5 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xreturn_comp return_gate ref_return return_gate vss sg13_hv_nmos w=2u l=5u ng=1 $ Miller capacitance, inverted
 xreturn_off return_gate en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ xreturn_sink off in OFF
 
 .ends ota_fb

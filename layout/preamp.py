@@ -929,7 +929,12 @@ box("ThickGateOx", 2.38, ROW_Y - 2.42, P_RIGHT + 0.62, ROW_Y + 3.4)
 box("pSD", 3.8, ROW_Y - 0.4, P_RIGHT - 0.3, ROW_Y + 2.4)
 x = P_RIGHT + 6.0
 N_LEFT = x
+# The row passes under the Metal4 drop on vref, so a device whose tabs would rise near it moves past it.
 for name in N_SMALL:
+    span = (x - 1.0, x + FB[name][1] + 1.6)
+    for drop in (VREF_X, OUT_X):
+        if span[0] - 0.8 < drop < span[1] + 0.8:
+            x = snap(drop + 1.8, 0.01)
     single("n", x, ROW_Y, name, "vss")
     x += FB[name][1] + 3.2
 N_RIGHT = x - 2.0
@@ -938,10 +943,13 @@ to_bus(N_LEFT - 0.5, ROW_Y - 1.3, "vss", "Metal1", rising=True)
 box("ThickGateOx", N_LEFT - 1.3, ROW_Y - 2.1, N_RIGHT + 0.3, ROW_Y + 3.1)
 
 # xlag, a gate capacitor, in two halves under the rows of small devices
-# Its risers cross those rows on Metal4, so each takes a place clear of the rows' own risers.
-def clear_of_risers(candidates):
-    free = [x for x in candidates if all(abs(x - riser) > 1.0 for riser in risers)]
-    assert free, f"no place for a riser among {candidates}"
+# Its risers cross those rows on Metal4, so each takes a place clear of every other drop to the bus
+# and of the drops on vref and vout.
+def clear_of_risers(low, high):
+    candidates = [snap(low + 0.1 * step, 0.01) for step in range(int((high - low) / 0.1) + 1)]
+    taken = risers + [VREF_X, OUT_X] + [x for xs in bus_x.values() for x in xs]
+    free = [x for x in candidates if all(abs(x - other) > 1.0 for other in taken)]
+    assert free, f"no place for a riser from {low} to {high}"
     return free[-1]
 
 
@@ -956,12 +964,12 @@ for fingers in (ng - ng // 2, ng // 2):
     for gate in unit.gates:
         poly_contact(gate.center().x, lag_bar)
     wire("Metal1", [(unit.gates[0].center().x, lag_bar), (unit.gates[-1].center().x, lag_bar)], 0.3)
-    rise = clear_of_risers([gate.center().x for gate in unit.gates])
+    rise = clear_of_risers(unit.gates[0].center().x, unit.gates[-1].center().x)
     to_bus(rise, lag_bar, net_of("xlag", "g"), "Metal1", rising=True)
     for strip in unit.x:
         box("Metal1", strip - 0.08, LAG_Y - 1.3, strip + 0.08, LAG_Y)
     tap("p", x - 0.3, LAG_Y - 1.8, unit.box.right, LAG_Y - 0.8)
-    to_bus(clear_of_risers(unit.x), LAG_Y - 1.3, "vss", "Metal1", rising=True)
+    to_bus(clear_of_risers(x, unit.box.right - 0.5), LAG_Y - 1.3, "vss", "Metal1", rising=True)
     box("ThickGateOx", x - 0.6, LAG_Y - 2.1, unit.box.right + 0.3, lag_bar + 0.6)
     x = unit.box.right + 3.0
 unplaced = set(FB) - placed_fb
