@@ -36,10 +36,12 @@ other. SETTLE removes that difference: with fast asserted, ota_fb's tail is abou
 high-pass loop settles in tens of microseconds instead of milliseconds. When fast falls, a MOS gate on
 ota_fb's sink-side diode returns the charge that the handover would otherwise leave on vx.
 
-Every wake-up starts with INIT. A minimum-size PMOS switch across CF, closed by init, makes ota_fc a
-unity-gain follower and brings vx to VREF from wherever it is, while the electrode is left undriven. Moving
-vx by 1 V then moves ELEC by only CI / (CI + Ce), about 2.5 mV, because the electrode's 3 nF is far larger
-than CI. RESTORE then has only the two amplifiers' offsets to take up.
+Every wake-up starts with INIT. A small NMOS T-switch across CF, closed by init, makes ota_fc a
+unity-gain follower and brings vx to VREF from wherever it is, while the electrode is left undriven.
+Moving vx by 1 V then moves ELEC by only CI / (CI + Ce), about 2.5 mV, because the electrode's 3 nF is far
+larger than CI. RESTORE then has only the two amplifiers' offsets to take up. The switch's devices sit in
+the substrate on VSS, so no junction on VOUT or vx can forward-bias in any mode, and while it is open its
+shunt holds the middle node at VREF, where vx rests (design note "INIT switch clamped VOUT beside vx").
 
 ### Stimulation
 
@@ -64,7 +66,7 @@ bring the controls from the 1.2 V logic supply VDDD to VDD.
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply, shared with the digital controller |
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | input side of the level shifters |
 | IREF | input | 1 uA into the pin | bias reference, taken only while en_bias is high |
-| VREF | input | 1.5 V | bath (reference electrode) potential |
+| VREF | input | 1.5 V | bath (reference electrode) potential, at most 1.1 nA settled in any mode (design note "VREF pin current that stepped with the mode") |
 | VSTP, VSTN | input | VREF + 0.5 V, VREF - 0.5 V | stimulation levels |
 | ELEC | inout | around VREF | electrode, shared by CI, the stimulation buffer and the discharge amplifier |
 | VOUT | output | around VREF | recorded signal, inverting, 34 dB, into 2 pF |
@@ -276,8 +278,8 @@ loop brings it back well before RECORD, and the handover into RECORD keeps it th
 ![Recovery, recovery testbench at tt](plots/recovery_tt.png)
 
 Time runs from the falling edge of stim_en. While the discharge loop returns the electrode at its current
-limit, VOUT is driven about 0.85 V above VREF, far off the scale. It is within about 1 mV of its settled
-value 400 us after the pulse, steps out of the band when dis falls and hold is released, and is back
+limit, VOUT is driven up to VDD, far off the scale. It is within about 1 mV of its settled value 400 us
+after the pulse, steps out of the band when dis falls and hold is released, and is back
 inside it about 75 us into SETTLE.
 
 ![VOUT and ELEC through wake-up, a pulse and recovery, seq testbench at tt](plots/seq_tt.png)
