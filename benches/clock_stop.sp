@@ -17,6 +17,9 @@ Vwake wake 0 PWL(0 0 20u 0 20.001u {vddd})
 Vstim stim_req 0 PWL(0 0 770u 0 770.001u {vddd})
 .csparam clock_high={vddd}
 
+* the nodes that the figure reads
+.save v(clk) v(stim_en) i(vpin_elec) v(vddd)
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -569,12 +569,12 @@ def run_paths(env, folder, p, diodes):
 
 
 def run_transistor_wake(folder):
-    """The wake testbench, with hold written out too for the settling time in SETTLE."""
+    """The wake testbench, whose hold gives the start of SETTLE for the settling time."""
     os.makedirs(folder, exist_ok=True)
     text = settle.body(os.path.join(BENCHES, "wake.sp"))
-    text, count = re.subn(r"^(wrdata\s+wave\.txt\s.*)$", r"\1 v(hold)", text, flags=re.M)
-    if count != 1:
-        raise BenchError("the wake testbench does not write wave.txt exactly once")
+    written = re.findall(r"^wrdata\s+wave\.txt\s(.*)$", text, flags=re.M)
+    if len(written) != 1 or "v(hold)" not in written[0].split():
+        raise BenchError("the wake testbench must write wave.txt once, with v(hold)")
     figures = settle.transient_first("wake", folder, text)
     if not figures.get("wake_ms", 0) > 0:
         raise BenchError("the transistor wake-up gave no positive wake_ms")

@@ -16,7 +16,7 @@ Vwake wake 0 PWL(0 0 0.2m 0 0.200001m {vddd} 3.2m {vddd} 3.200001m 0 5.2m 0 5.20
 Vstim stim_req 0 0
 
 * the nodes that the figures read
-.save v(vout) v(wake) v(elec) v(bath) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_en) v(vddd)
+.save v(vout) v(wake) v(elec) v(bath) i(vpin_vref) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_en) v(stim_ph) v(vddd)
 
 .control
 set num_threads=1
@@ -29,6 +29,6 @@ wrnodev nodes.txt
 echo "watch 3e-3" > values.txt
 let vddd_level = v(vddd)[length(v(vddd)) - 1]
 echo "vddd $&vddd_level" >> values.txt
-wrdata wave.txt v(vout) v(wake) v(elec) v(bath) v(en_bias) v(fast)
+wrdata wave.txt v(vout) v(wake) v(elec) v(bath) i(vpin_vref) v(en_bias) v(en_amp) v(init) v(hold) v(fast) v(dis) v(stim_en) v(stim_ph)
 .endc
 .end
