@@ -166,7 +166,7 @@ def vref_pin(wave, values):
     """Largest magnitude of the settled current into the VREF pin in one mode, in A.
 
     Each stretch is averaged over its later half, up to a microsecond before the next change. When en_amp
-    or dis switches, ota_fc's pair and the discharge amplifier's input move up to 0.5 pC through the pin
+    or dis switches, ota_fc's pair and the discharge amplifier's input move up to 0.6 pC through the pin
     within about 9 us, which would read as tens of nanoamperes over a one-cycle stretch although the pin
     carries no DC current. The recovery testbench writes 1 us steps, so a change found by interpolation
     can lie up to a step after the spike that it caused."""
