@@ -52,12 +52,12 @@ plots: setup rtl layout
 wake-long: setup rtl layout
 	for corner in tt slow fast; do signoff sim benches/long.toml wake_long --corner $$corner --samples 0 --out $(BUILD)/long/$$corner; done
 
-# each block's shortest testbench at the crossings of the ranges that the corners leave out
-CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs ss_shift
+# each block's shortest testbench at the crossings of the ranges that the corners leave out, all in one
+# call so that signoff spreads the runs over the cores
+CROSSINGS := ss_hot,ff_cold_low,ff_wcs,ss_bcs,ss_shift
+CROSSING_BENCHES := ac noise psrr stab stim startup supply wake recovery clock_stop
 crossings: setup rtl layout
-	for corner in $(CROSSINGS); do for bench in ac noise psrr stab stim startup supply wake recovery; do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$$corner/$$bench; \
-	done; done
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 
 # preamplifier core layout, with its picture for the docs
 layout:

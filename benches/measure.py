@@ -141,6 +141,12 @@ PIN_COLUMN = "i(vpin_vref)"
 # A stretch shorter than a clock cycle lies between the edges of one cycle, which land within the
 # bridges' 20 ns of each other, or is the deck's own start before reset has set the controls.
 SHORTEST_MODE_S = 5e-6
+# When en_amp or dis switches, ota_fc's pair and the discharge amplifier's input move up to 0.6 pC
+# through the pin within about 9 us. That charge comes back at the opposite edge, so each mode is
+# averaged from one clock cycle after its start, and the one-cycle gaps, which hold nothing else, drop out.
+# The recovery testbench writes 1 us steps, so a change found there can lie a step after its own spike,
+# and the last microsecond of each mode goes too.
+EDGE_CYCLE_S = 10e-6
 EDGE_MARGIN_S = 1e-6
 
 
@@ -163,19 +169,15 @@ def mean_over(time, signal, start, stop):
 
 
 def vref_pin(wave, values):
-    """Largest magnitude of the settled current into the VREF pin in one mode, in A.
-
-    Each stretch is averaged over its later half, up to a microsecond before the next change. When en_amp
-    or dis switches, ota_fc's pair and the discharge amplifier's input move up to 0.6 pC through the pin
-    within about 9 us, which would read as tens of nanoamperes over a one-cycle stretch although the pin
-    carries no DC current. The recovery testbench writes 1 us steps, so a change found by interpolation
-    can lie up to a step after the spike that it caused."""
+    """Largest magnitude of the mean current into the VREF pin over one mode, in A, each mode taken from
+    one clock cycle after its start to a microsecond before its end."""
     time = column(wave, "time")
     current = column(wave, PIN_COLUMN)
-    modes = mode_bounds(wave, values)
+    modes = [(start + EDGE_CYCLE_S, stop - EDGE_MARGIN_S) for start, stop in mode_bounds(wave, values)
+             if stop - start > 1.5 * EDGE_CYCLE_S]
     if len(modes) < 2:
         raise MeasureError(f"only {len(modes)} modes in the wave file")
-    return max(abs(mean_over(time, current, (start + stop) / 2, stop - EDGE_MARGIN_S)) for start, stop in modes)
+    return max(abs(mean_over(time, current, start, stop)) for start, stop in modes)
 
 
 def wake(wave, values):

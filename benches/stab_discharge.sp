@@ -18,15 +18,17 @@ XBIAS IREF VDD 0 en_bias_h en_bias_hn ib_fc ib_fb ib_dis ib_stim bias
 
 * The core is the drawn one wherever the configuration gives a layout. The loop is broken at ELEC,
 * the core's own pin, between the discharge amplifier's output (loop_a) and the electrode (loop_b).
-XPRE ELEC VOUT VREF VDD 0 ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_hn hold_h hold_hn fast_h
-+ fast_hn vx preamp_probe
+XPRE ELEC VOUT VREF VDD 0 ib_fc ib_fb en_amp_h en_amp_hn en_bias_h en_bias_hn init_h init_hn hold_h hold_hn
++ fast_h fast_hn vx preamp_probe
 XDIS VOUT VREF loop_a VDD 0 ib_dis dis_h dis_hn discharge_amp
-XSTIM VSTP VSTN ELEC VDD 0 ib_stim stim_en_h stim_en_hn stim_ph_h stim_ph_hn stim_buffer
+XTIM stim_en_h stim_en_hn stim_ph_h stim_ph_hn ib_stim stim_on stim_on_n VDD 0 stim_timer
+XSTIM VSTP VSTN ELEC VDD 0 ib_stim stim_on stim_on_n stim_ph_h stim_ph_hn stim_buffer
 
 * control wiring, as in the channel
 XCW1 en_bias_h 0 cparasitic c=10f
 XCW2 en_amp_h 0 cparasitic c=10f
-XCW8 init_hn 0 cparasitic c=10f
+XCW8 init_h 0 cparasitic c=10f
+XCW9 init_hn 0 cparasitic c=10f
 XCW3 hold_h 0 cparasitic c=10f
 XCW4 fast_h 0 cparasitic c=10f
 XCW5 dis_h 0 cparasitic c=10f

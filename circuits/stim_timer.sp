@@ -6,6 +6,11 @@
 * mirror of that diode. The gate is held at vdd while en is low, because the bias then pulls ib to vss.
 XGP gb en_n ib vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XGU gb en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+* While en is low the stack's nodes would float between off devices, and at 70 C Newton then found no
+* operating point in OFF from the node sets of a run in INIT. These hold the stack at vdd and ti at vss,
+* where no current can flow.
+XTU s5 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XTD ti en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * timing current, about 10 nA
 * Six 0.3/10 um devices in series make W/L = 1/200 against the diode's 1/2. A stack of twelve for 5 nA

@@ -172,7 +172,7 @@ Review of the first landing
      - high
      - INIT starts every wake-up. A PMOS switch across CF (well on VREF, minimum size), closed by the new
        control init through an eighth level shifter, makes ota_fc a follower and sets vx with the
-       electrode undriven.
+       electrode undriven. That PMOS has since become an NMOS T-switch (finding 15).
      - wake, which starts cold with vx at the ground rail and prints elec_shift_mv; init_pm_deg in the
        stab log; make wake-long (vx at the VDD rail, 20 ms in OFF)
    * - 11
@@ -208,3 +208,133 @@ Review of the first landing
        inversion, whose current rises about as fast as UT, so no PTAT reference is needed. fHP stays
        under 80 Hz at the corners and the crossings.
      - hp_corner at every corner; the crossings table (doc/crossings.md)
+
+Review of the built channel
+---------------------------
+
+The channel as signed off was read again as a whole: the netlists, the testbenches, the waveforms, the
+model and the sequencer. The cases below were run at tt outside CI with one change each. Findings 22 and
+23 concern the electrode range, whose repairs are not built yet, and their cases stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - After the negative phase vx sits about 0.58 V below VREF, so in DISCHARGE ota_fc drives VOUT up
+       until the INIT switch's p+ drain on VOUT forward-biases into its well on VREF. VOUT was held at
+       VREF + 0.854 V and the well carried up to 1.97 uA for about 150 us (0.28 nC a pulse). On silicon
+       the switch's p+ on vx, beside it, collects a fraction as a lateral PNP, and 0.1 % of it is 37 mV of
+       held electrode voltage. PSP models no such bipolar, so no testbench showed it.
+     - high
+     - INIT is an NMOS T-switch in the substrate on VSS: two series devices from VOUT through init_mid
+       to vx, closed by init, and a shunt that holds init_mid at VREF while they are open. Every junction
+       left on vx is an n+ in the substrate, which vx (0.90 V or more) never takes below VSS. On VOUT the
+       only p+ junctions are a hold device in the VDD well, which VOUT never passes, and ota_fc's XM10
+       in a well on its own source, which VOUT reaches only while XM10 pulls it up. VOUT now runs up to
+       VDD for about 136 us of DISCHARGE instead of clamping (design note "INIT switch clamped VOUT
+       beside vx").
+     - vref_pin_wake_na and vref_pin_recovery_na (rows of the project's own, at most 10 nA at every
+       corner); a recovery run at tt outside CI with the switch's nodes probed
+   * - 16
+     - ota_fb's splitter returned 39/40 of its source-side current into VREF: 21.5 nA in INIT and SETTLE,
+       0.11 nA in RECORD and none in hold. With VREF fed through 10 kohm the wake-up never settled (wake
+       3 ms, the whole watch).
+     - medium
+     - xsplit_ref returns to its own node, held at VREF by a small follower inside ota_fb that sinks
+       the current to VSS, so the pin carries under 1.2 nA in every mode. With VREF through 10 kohm,
+       wake took 0.617 ms and recovery 0.592 ms at tt, both met up to 200 kohm, and at 300 kohm wake
+       took 1.289 ms (design note "VREF pin current that stepped with the mode").
+     - vref_pin_wake_na and vref_pin_recovery_na; the runs through 10 to 300 kohm, recorded in the
+       design note
+   * - 17
+     - rst_n takes the sequencer to OFF at once, so a reset in STIM_NEG leaves about 1.8 nC on the
+       electrode with no DISCHARGE. A clock that stops during a phase leaves ELEC driven at VSTP or VSTN
+       for as long as it is stopped. Neither case was exercised.
+     - medium
+     - A clockless timer (stim_timer) between the level shifters and the buffer charges a capacitor
+       from each phase edge and forces the buffer's enable low about 500 us after it, while a normal
+       phase reaches half its threshold (design note "Electrode held at a stimulation level while the
+       clock is stopped"). The datasheet states what a reset in each mode leaves on the electrode.
+     - clock_stop, a row of the project's own (stim_drive_us at most 1000 us at every corner: 507,
+       462 and 552 us at tt, slow and fast in ``signoff sim`` runs). tests/rtl/seq_tb.sv applies rst_n in each of the 14 modes, in Icarus and Verilator.
+   * - 18
+     - Nine MOS devices lay outside the PSP cards' valid range (L from 0.45 um for NMOS and 0.40 um for
+       PMOS to 10 um, W from 0.3 to 10 um a finger): the bias block's XMCD and XMD (L = 25 um), which set
+       ota_fb's current and so fHP, the discharge amplifier's mirrors (18 um), the stimulation buffer's
+       slow enable inverters (20 um) and ota_fb's xlag (14 um fingers).
+     - medium
+     - Series stacks of devices inside the range (5 x 5 um for XMCD and XMD, 2 x 9 um for the mirrors,
+       2 x 10 um for the inverters) and xlag as 10 fingers of 9.8 um, each with its figures rerun.
+     - tests/test_device_range.py, which reads every MOS in circuits/
+   * - 19
+     - preamp_pm, init_pm and discharge_pm ran on a schematic replica of the recording path with typed-in
+       wire loads, while the README and the datasheet said that every analog figure came from the
+       extracted core.
+     - medium
+     - The discharge loop is broken at ELEC, a pin of the drawn core, with the extracted core in place
+       (benches/stab_discharge.sp): 63.29 deg at tt against 63.42 deg on the replica. The loops of
+       preamp_pm and init_pm close inside the core, so they stay on the replica and are labelled as the
+       schematic with the extraction's loads.
+     - discharge_pm at every corner, on the extraction
+   * - 20
+     - model_wake counted from the wake request, and 545 us of the transistors' 620 us wake-up are the
+       sequencer's fixed timing, so any model whose SETTLE excursion lasted up to about 168 us passed.
+       model_record_noise took the channel's own noise density and supply rejection, so it equalled the
+       transistors' figures whatever the model did.
+     - medium
+     - The model computes its noise from block runs as in the first reference's Section II-B-1 and its
+       supply ripple through the bias block's and the core's own supply sensitivities (design note
+       "Behavioural model that echoed the transistors").
+     - model_noise_err and model_settle_err (rows of the project's own, at most 15 %), and the planted
+       fault iref_switch_nmos_only on model_record_blocks
+   * - 21
+     - stim_limit only had a maximum, the stimulation testbench took the largest of whatever currents were
+       printed, and its runs ignored "iteration limit reached", "simulation(s) aborted" and "solution
+       failed". A sample whose buffer never drove met the row.
+     - medium
+     - The testbench prints each phase's electrode level and drive for every load, and the figure needs
+       all six currents, electrode levels within 50 mV of VSTP and VSTN and a drive of the right sign.
+       Every run fails on an abort message.
+     - tests/test_measure.py and tests/test_settle.py, stim at every corner
+   * - 22
+     - The discharge loop's gain above the electrode zero is about gm Rs CI / CF (11 at 10 kohm), so it
+       crosses over near 0.68 MHz, ten times above the preamplifier's low-pass, and its margin falls as Rs
+       rises (-19.4 deg at 100 kohm). A 16 nF electrode holds 9.6 nC after a pulse, 960 us at the 10 uA
+       limit, against DISCHARGE's 500 us.
+     - high
+     - not built yet
+     - pending: the electrode range rows
+   * - 23
+     - Each pulse moves the held electrode voltage by 0.47 mV at tt (0.10 to 0.89 mV over the samples, of
+       one sign), because the loop releases VOUT at the discharge amplifier's offset and the edges put
+       charge on vx. An electrode with no leak walks by that much every pulse.
+     - medium
+     - not built yet
+     - pending: elec_held_shift_mv under 0.2 mV
+   * - 24
+     - The crossings never ran ss with VDD at 3.6 V and VDDD at 1.08 V, the level shifters' worst case,
+       nor the wake, recovery and psrr testbenches. The datasheet's port table held a copy of a results
+       row for wake, the sequencer's header claimed that every control edge is broken before the next,
+       the counter could wrap silently on a long duration, and a design note took CF as 100 fF.
+     - low
+     - The crossing ss_shift (ss, 3.6 V, 0 C, VDDD 1.08 V) and the three testbenches are in
+       ``make crossings``. The header and the datasheet name the three edges that share a clock, the
+       counter is as wide as the longest duration needs and a zero duration stops elaboration, and the
+       note uses CF near 150 fF. Every figure in the README and the datasheet names the commit of its run.
+     - doc/crossings.md; the planted fault no_settle, whose patch was remade for the sequencer as it is
+   * - 25
+     - CI took 2662 s on 8 cores. The stim_mirror_ratio fault reran stim_limit's 30 runs, the
+       iref_switch_nmos_only fault ran the transistor wake-up, and the wake, recovery and seq decks kept
+       every node of the channel.
+     - medium
+     - stim_mirror_ratio fails a nominal row (stim_limit_nominal) of three runs, iref_switch_nmos_only a
+       model testbench without the wake-up, and the three decks save only the nodes that their figures
+       read, with steps up to 2 us (wake at tt from 12996 to 9002 points, at the same wake-up time to
+       within 1 us).
+     - CI's printed wall time; ci_wall_time in the pending list while it is over 30 minutes

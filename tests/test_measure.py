@@ -144,10 +144,10 @@ class VrefPin(unittest.TestCase):
     def test_mean_not_peak(self):
         wave, values = modes_wave((0.0, 0.0, 0.0, 0.0))
         time = wave["time"]
-        # 2 pC in a 1 us spike late in the mode from 0.3 to 0.6 ms, averaged from 0.45 to 0.599 ms
+        # 2 pC in a 1 us spike inside the mode from 0.3 to 0.6 ms, averaged from 0.31 to 0.599 ms
         spike = (time > 0.5e-3 - 0.05e-6) & (time < 0.501e-3 - 0.05e-6)
         wave[measure.PIN_COLUMN] = np.where(spike, 2e-6, 0.0)
-        self.assertAlmostEqual(measure.vref_pin(wave, values), 2e-12 / 0.149e-3, delta=0.2e-9)
+        self.assertAlmostEqual(measure.vref_pin(wave, values), 2e-12 / 0.289e-3, delta=0.2e-9)
 
     def test_switching_charge_is_left_out(self):
         wave, values = modes_wave((1e-9, 1e-9, 1e-9, 1e-9))
@@ -157,6 +157,13 @@ class VrefPin(unittest.TestCase):
         current[(time >= 0.3e-3) & (time < 0.302e-3)] = 0.5e-6
         current[(time >= 0.5995e-3) & (time < 0.6e-3)] = -2e-6
         self.assertAlmostEqual(measure.vref_pin(wave, values), 1e-9, delta=0.01e-9)
+
+    def test_clamp_early_in_a_long_mode_counts(self):
+        wave, values = modes_wave((0.0, 0.0, 0.0, 0.0))
+        time = wave["time"]
+        # 2 uA for 150 us from 20 us into the mode from 0.3 to 0.6 ms, as the INIT switch's well once took
+        wave[measure.PIN_COLUMN] = np.where((time > 0.32e-3) & (time < 0.47e-3), 2e-6, 0.0)
+        self.assertGreater(measure.vref_pin(wave, values), 500e-9)
 
     def test_edges_of_one_cycle_are_one_change(self):
         wave, values = modes_wave((1e-9, 2e-9, 3e-9, 4e-9))

@@ -80,6 +80,23 @@ bring the controls from the 1.2 V logic supply VDDD to VDD.
 | VOUT | output | around VREF | recorded signal, inverting, 34 dB, into 2 pF |
 | en_bias, en_amp, init, hold, fast, dis, stim_en, stim_ph | input | VDDD logic | controls from the sequencer |
 
+VREF carries almost no current in any mode, so the platform may feed it through a filter or from its
+reference electrode. The table gives the pin's mean current in each mode, positive into the pin, from the
+recovery and wake testbenches at tt (extracted core, design note "VREF pin current that stepped with the
+mode"). Each en_amp or dis edge also moves up to 0.56 pC through the pin, which returns at the opposite
+edge. With VREF fed through 10 kohm, wake-up took 0.617 ms and recovery 0.592 ms at tt, and both limits
+were met up to 200 kohm (0.750 and 0.725 ms). At 300 kohm the wake-up took 1.289 ms, so the largest source
+impedance at VREF is 200 kohm, as found at tt (the other corners were not run with it).
+
+| Mode | VREF pin current (nA) |
+|---|---|
+| OFF | +0.17 |
+| BIAS | -0.61 (cold wake-up), +0.04 |
+| INIT, RESTORE | 0.00 |
+| SETTLE | +0.05 |
+| RECORD | +0.01 |
+| STIM_POS, STIM_NEG, DISCHARGE | +0.02 or less |
+
 The sequencer (module `seq`) has these ports.
 
 | Port | Direction | Function |

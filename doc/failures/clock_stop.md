@@ -71,3 +71,14 @@ The slow enable inverters XSI1N and XSI2N of the buffer were 20 um long, outside
 Each is now two 10 um devices in series. On the 100 ohm run of the stim testbench at tt with the buffer
 driven straight from the level shifter, the enable peak moved from 81.0 to 80.3 uA and the disable peak
 from 84.0 to 83.7 uA.
+
+With the timer in the channel, the supply testbench at tt and 70 C stopped with "singular matrix": the
+first operating point, in OFF, needed gmin stepping, and settle.py fails every run whose point is not
+found by plain Newton. While en is low, the timing stack's nodes and ti sat between devices that were all
+off, so their node sets from the run held in INIT were only snapshots, and Newton did not find its way
+from them (a copy of the run with the timer replaced by wires, or with those node sets left out, needed
+no fallback). A PMOS now holds the stack at vdd and an NMOS holds ti at vss while en is low. A first try
+held ti at vdd instead, which let one of the phase switches conduct into the cleared capacitor: 67 uA in
+power-down and 254 uW in RECORD at tt. With the two devices the supply testbench at tt gave 31.44 uW and
+0.39 nA in power-down at 70 C, and clock_stop 507 us (`signoff sim ... supply stim clock_stop --corner tt`,
+main checkout, build/run/timer_fix).

@@ -53,11 +53,15 @@ In the wake testbench at tt the step at the end of SETTLE is now +0.6 mV, rising
 ## Results
 
 Every run below is `signoff sim signoff/channel.toml BENCH --corner C --samples 0` on the extracted core,
-with the other blocks as schematics. The figure vref_pin_na is the largest magnitude of the settled pin
-current over the modes of the run. Each stretch between control changes is averaged over its later half,
-up to 1 us before the next change. Each en_amp or dis edge moves up to 0.56 pC through the pin within
-about 9 us (ota_fc's input pair and the discharge amplifier's input), which would otherwise read as tens of
-nanoamperes over a one-cycle gap although the pin carries no DC current.
+with the other blocks as schematics. The figure vref_pin_na is the largest magnitude of the mean pin
+current over one mode of the run. Each en_amp or dis edge moves up to 0.56 pC through the pin within
+about 9 us (ota_fc's input pair and the discharge amplifier's input), which would read as tens of
+nanoamperes over a one-cycle gap although the pin carries no DC current, and which returns at the
+opposite edge. Each mode is therefore averaged from one clock cycle after its start to 1 us before its
+end, and the one-cycle gaps drop out. A clamp like the old INIT switch's (1.97 uA for about 150 us from
+the start of DISCHARGE) still reads as over 500 nA. The table's runs used the later half of each mode.
+With the measure as it now stands the wake and recovery testbenches at tt gave 0.98 and 0.96 nA
+(`signoff sim ... wake recovery --corner tt`, main checkout, build/run/tt_all).
 
 | Bench | Corner | Run | vref_pin_na | wake_ms or recovery_ms |
 |---|---|---|---|---|
@@ -103,7 +107,7 @@ testbench with VREF through 10 kohm. All of these runs are at tt.
 
 Both are met up to 200 kohm, and at 300 kohm the wake-up is not. We did not look further into what sets
 that limit. At 300 kohm the 0.2 pC that dis moves when it falls drains through the source impedance for
-several microseconds, so even the later half of the one-cycle gap after RESTORE reads 7.7 nA, and ELEC
+several microseconds, so the later half of the one-cycle gap after RESTORE read 7.7 nA, and ELEC
 moved by 15.0 mV over the wake-up against 4.3 mV at 100 ohm. With the previous core the wake-up already
 missed its limit at 10 kohm. A run at 1 Mohm with the follower's first cut did not finish within
 signoff's 30 minute time-out and was not repeated.
