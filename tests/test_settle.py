@@ -15,6 +15,13 @@ gain_db             =  3.395499e+01
 """
 
 
+def written(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 class NodeSets(unittest.TestCase):
     def test_ic_lines_become_nodesets(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -196,10 +203,7 @@ X12 elec
 class ElectrodeSide(unittest.TestCase):
     def nodes(self, text):
         with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "cells.spice")
-            with open(path, "w") as handle:
-                handle.write(text)
-            return settle.electrode_side_nodes(path)
+            return settle.electrode_side_nodes(written(folder, "cells.spice", text))
 
     def test_schematic_units_through_the_array(self):
         self.assertEqual(self.nodes(SCHEMATIC), ["xch.xpre.xcap.xci1.1", "xch.xpre.xcap.xci2.1"])
@@ -240,10 +244,7 @@ XM1 vout vref vx vss sg13_hv_nmos w=1u l=1u
 class Probe(unittest.TestCase):
     def probe(self, netlist):
         with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "netlist.sp")
-            with open(path, "w") as handle:
-                handle.write(netlist)
-            with open(settle.probe_cell(path, folder)) as handle:
+            with open(settle.probe_cell(written(folder, "netlist.sp", netlist), folder)) as handle:
                 return handle.read()
 
     def test_vx_becomes_the_last_port(self):
@@ -267,9 +268,7 @@ class Probe(unittest.TestCase):
     def test_instance_over_two_lines_gets_the_cell(self):
         deck = "XPRE elec vout vref\n+ vdd vss vx preamp_probe\n"
         with tempfile.TemporaryDirectory() as folder:
-            netlist = os.path.join(folder, "netlist.sp")
-            with open(netlist, "w") as handle:
-                handle.write(NETLIST)
+            netlist = written(folder, "netlist.sp", NETLIST)
             with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
                 text = settle.with_probe(deck, folder)
         self.assertTrue(text.startswith(".include "))

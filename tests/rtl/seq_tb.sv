@@ -84,17 +84,22 @@ module seq_tb;
     stim_req = 1'b0;
   endtask
 
-  // A wake that falls in the named mode must end in OFF, and a pulse that has started must first run
-  // through DISCHARGE and SETTLE.
-  task automatic wake_falls_in(input string name, input bit with_pulse);
-    bit seen_discharge = 0, seen_settle = 0;
-    int n = 0;
+  // From reset, a wake request and, if asked, a pulse from RECORD
+  task automatic start(input bit with_pulse);
     reset();
     wake = 1'b1;
     if (with_pulse) begin
       wait_mode("RECORD", 200);
       pulse_request();
     end
+  endtask
+
+  // A wake that falls in the named mode must end in OFF, and a pulse that has started must first run
+  // through DISCHARGE and SETTLE.
+  task automatic wake_falls_in(input string name, input bit with_pulse);
+    bit seen_discharge = 0, seen_settle = 0;
+    int n = 0;
+    start(with_pulse);
     wait_mode(name, 400);
     wake = 1'b0;
     while (dut.mode != dut.OFF && n < 400) begin
@@ -113,12 +118,7 @@ module seq_tb;
   // A reset in the named mode must give OFF's outputs at once, with no unknown, and the next wake-up must
   // run from BIAS through INIT into RECORD.
   task automatic reset_in(input string name, input bit with_pulse, input bit wake_drop);
-    reset();
-    wake = 1'b1;
-    if (with_pulse) begin
-      wait_mode("RECORD", 200);
-      pulse_request();
-    end
+    start(with_pulse);
     if (wake_drop) begin
       wait_mode("RECORD", 200);
       wake = 1'b0;
