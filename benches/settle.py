@@ -32,6 +32,10 @@ INITIAL = re.compile(r"^\.ic\s.*$\n?", re.M | re.I)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.M | re.I)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$\n?", re.M | re.S | re.I)
 SAVE = re.compile(r"^\.save\s.*$\n?", re.M | re.I)
+UIC_TRAN = re.compile(r"^(tran\s+)(\S+)(\s.*\buic\s*)$", re.M | re.I)
+STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+STALL_START_S = 1e-6
+UIC_FIRST_STEPS = ("10n", "20n", "5n")
 
 CONTROLS = ("en_bias", "en_amp", "init", "hold", "fast", "dis", "stim_en", "stim_ph")
 MODE_START = ("800u", "800.001u")
@@ -313,6 +317,29 @@ def record_point(bench, folder, text):
     return settle_first("record", folder, without_analyses(deck) + RECORD_CONTROL)
 
 
+def stalled_at_start(log):
+    """Whether a run stopped with 'timestep too small' within its first microsecond."""
+    with open(log) as handle:
+        found = STALL.search(handle.read())
+    return bool(found) and float(found.group(1)) < STALL_START_S
+
+
+def cold_start(folder, bench, text):
+    """A transient from uic. Its first step decides whether the cold start converges, and which one does
+    changes with the corner and the netlist, so a stall within the first microsecond is retried with
+    the next first step. Any other failure stands."""
+    for number, step in enumerate(UIC_FIRST_STEPS, 1):
+        name = bench if number == 1 else f"{bench}_{number}"
+        try:
+            deck = UIC_TRAN.sub(lambda found: found.group(1) + step + found.group(3), text)
+            return run(folder, name, bench, deck)
+        except BenchError as error:
+            if not stalled_at_start(os.path.join(folder, name + ".log")):
+                raise
+            failure = error
+    raise failure
+
+
 def transient_first(bench, folder, text):
     """A transient driven by the sequencer. It starts cold with uic, or in INIT from seeded node sets.
     Where its figure is measured against the settled output, a RECORD operating point from its last
@@ -320,9 +347,11 @@ def transient_first(bench, folder, text):
     if "cold_vx.sp" in included(text):
         nodes = electrode_side_nodes(os.environ["SIGNOFF_NETLIST"])
         text += "".join(f".ic v({node})={{vref+0.1}}\n" for node in nodes)
-    if not re.search(r"^tran\s.*\buic\s*$", text, re.M | re.I):
+    if UIC_TRAN.search(text):
+        output, log = cold_start(folder, bench, text)
+    else:
         text = seeded(bench, folder, text, "sequencer.sp")
-    output, log = run(folder, bench, bench, text)
+        output, log = run(folder, bench, bench, text)
     figures = {name: float(value) for name, value in FIGURE.findall(output)}
     values = {}
     if bench in SETTLED:

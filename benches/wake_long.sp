@@ -20,7 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* A first step of 10 ns: with a larger one the uic start stalls, because d_cosim tightens trtol.
+* The first step decides whether the uic start converges, since d_cosim tightens trtol. A stall at
+* the start is retried with 20 ns and then 5 ns (benches/settle.py).
 tran 10n 26.25m 0 1u uic
 wrnodev nodes.txt
 echo "watch 3e-3" > values.txt

@@ -116,6 +116,43 @@ class Analyses(unittest.TestCase):
         self.assertEqual(replaced, "R1 a b 1\n.control\nop\n.endc\n")
 
 
+class ColdStart(unittest.TestCase):
+    DECK = "R1 a b 1\n.control\ntran 10n 8.25m 0 2u uic\n.endc\n"
+
+    def runs(self, logs):
+        """cold_start with run() replaced: each call writes the next log and fails if it holds a stall."""
+        decks = []
+
+        def fake_run(folder, name, title, text, newton=True):
+            decks.append(text)
+            with open(os.path.join(folder, name + ".log"), "w") as handle:
+                handle.write(logs[len(decks) - 1])
+            if "too small" in logs[len(decks) - 1]:
+                raise settle.BenchError("'timestep too small'")
+            return "figure = 1\n", name + ".log"
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(settle, "run", fake_run):
+            try:
+                settle.cold_start(folder, "wake", self.DECK)
+            finally:
+                steps = [settle.UIC_TRAN.search(deck).group(2) for deck in decks]
+        return steps
+
+    def test_stall_at_the_start_takes_the_next_step(self):
+        stall = "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 2.5e-18\n"
+        self.assertEqual(self.runs([stall, "ok\n"]), ["10n", "20n"])
+
+    def test_stall_later_stands(self):
+        stall = "doAnalyses: TRAN:  Timestep too small; time = 0.00123, timestep = 1e-18\n"
+        with self.assertRaises(settle.BenchError):
+            self.runs([stall, "ok\n"])
+
+    def test_every_step_stalling_fails(self):
+        stall = "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 2.5e-18\n"
+        with self.assertRaises(settle.BenchError):
+            self.runs([stall] * len(settle.UIC_FIRST_STEPS))
+
+
 class Attempts(unittest.TestCase):
     def setUp(self):
         self.saved = settle.run
