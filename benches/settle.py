@@ -314,7 +314,8 @@ def record_point(bench, folder, text):
     except BenchError as error:
         print(f"{bench}: no RECORD point from the transient's end ({error}); settling through the wake-up",
               file=sys.stderr)
-    return settle_first("record", folder, without_analyses(deck) + RECORD_CONTROL)
+    # the deck keeps its includes here, because settle_first looks for the control set among them
+    return settle_first("record", folder, SAVE.sub("", CONTROL.sub("", deck)) + RECORD_CONTROL)
 
 
 def stalled_at_start(log):

@@ -71,10 +71,10 @@ xsource_out source_mid source_diode source_src vdd sg13_hv_pmos w=4.8u l=3u ng=8
 xsource_match split source_replica source_mid vdd sg13_hv_pmos w=4.8u l=3u ng=8         $ same as xsource_replica
 
 * splitter, 1/40 of the PMOS current into vx
-* Both devices are diodes from split, to ref_return and to vx, which the return follower and ota_fc
-* hold within millivolts of VREF. They see the same gate and drain voltages in both states, so their
-* ratio holds from nanoamperes to picoamperes, and only an NMOS source junction sits on vx.
-xsplit_ref split split ref_return vss sg13_hv_nmos w=31.2u l=3.2u ng=39 $ 39 units of 0.8u/3.2u
+* Both devices are diodes from split, to inn and to vx, which ota_fc holds within millivolts of each
+* other. They see the same gate and drain voltages in both states, so their ratio holds from
+* nanoamperes to picoamperes, and only an NMOS source junction sits on vx.
+xsplit_ref split split inn vss sg13_hv_nmos w=31.2u l=3.2u ng=39    $ 39 units of 0.8u/3.2u
 xsplit_out split split out vss sg13_hv_nmos w=0.8u l=3.2u ng=1      $ one unit, 4.4 mV sigma
 
 * split to vss while hold is high
@@ -90,29 +90,18 @@ xsplit_clamp split hold vss vss sg13_hv_nmos w=0.5u l=1u ng=1     $ long, for li
 * splitter's gates over the corners, where a cap_cmim did not.
 xlag vss diode_p vss vss sg13_hv_nmos w=98u l=10u ng=10             $ 980 um2 of gate, set by the handover charge of the drawn core at tt
 
-* return follower
-* xsplit_ref's 39/40 of the source side would otherwise flow into the VREF pin, 21.5 nA in the fast
-* state and almost nothing in RECORD and hold, so kilohms behind the pin would move VOUT at every
-* mode change. This two-stage follower holds ref_return at inn and sinks that current to vss, and
-* the keep-alive holds xreturn_sink on while the splitter carries nothing.
-* It must settle within about a microsecond when fast falls, because the splitter's ratio is off for
-* as long as ref_return is off VREF. A first cut with a 2 nA tail and an 18 nA keep-alive dipped by
-* 22 mV and left 0.36 fC more on vx at the handover than the splitter on inn did (3.3 mV at VOUT).
-xreturn_tail_1 return_tail ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1        $ two diode units each, about 35 nA in all
-xreturn_tail_2 return_tail ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xreturn_plus return_diode ref_return return_tail vdd sg13_hv_pmos w=2u l=8u ng=1 $ large for offset and flicker
-xreturn_minus return_gate inn return_tail vdd sg13_hv_pmos w=2u l=8u ng=1  $ matches xreturn_plus
-xreturn_diode return_diode return_diode vss vss sg13_hv_nmos w=2u l=4u ng=1 $ shorter than the pair, to fit the row
-xreturn_load return_gate return_diode vss vss sg13_hv_nmos w=2u l=4u ng=1  $ matches xreturn_diode
-xreturn_sink ref_return return_gate vss vss sg13_hv_nmos w=2u l=1u ng=1     $ keep-alive plus the splitter
-* The keep-alive is five 2u/1u devices, about 88 nA, so the splitter's step is a fifth of the sink's
-* current. They are separate instances because only 2 um wide devices fit in the layout's row.
-xreturn_keep_1 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xreturn_keep_2 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xreturn_keep_3 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xreturn_keep_4 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xreturn_keep_5 ref_return ibias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xreturn_comp return_gate ref_return return_gate vss sg13_hv_nmos w=2u l=5u ng=1 $ Miller capacitance, inverted
-xreturn_off return_gate en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ xreturn_sink off in OFF
+* return current cancel
+* xsplit_ref returns 39/40 of the source side into inn, which is the VREF pin: 21.5 nA in the fast
+* state, a fraction of a nanoampere in RECORD and nothing in hold, so kilohms behind the pin would move
+* VOUT at every mode change. This copy of the source side's NMOS mirror draws the same current out of
+* inn, so the pin carries only their mismatch. A follower that held the splitter's return node instead
+* added its own offset to the splitter's ratio, and VOUT's RECORD point spread to 50 mV over mismatch.
+* The devices are 2 um wide, as only those fit in the layout's row of small devices, which sets the ratio
+* against the mirror's 0.5 um fingers to a few percent.
+xcancel_1a cancel_mid diode_n vss vss sg13_hv_nmos w=2u l=2u ng=1         $ with 1b, the W/L of xmirror_1
+xcancel_1b cancel_mid diode_n vss vss sg13_hv_nmos w=2u l=2u ng=1
+xcancel_2a cancel_top diode_n cancel_mid vss sg13_hv_nmos w=2u l=2u ng=1  $ with 2b, the W/L of xmirror_2
+xcancel_2b cancel_top diode_n cancel_mid vss sg13_hv_nmos w=2u l=2u ng=1
+xcancel_cascode inn inn cancel_top vss sg13_hv_nmos w=1u l=2u ng=1       $ same drain voltage as xmirror_2
 
 .ends ota_fb

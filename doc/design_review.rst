@@ -246,12 +246,14 @@ model and the sequencer. The cases below were run at tt outside CI with one chan
        0.11 nA in RECORD and none in hold. With VREF fed through 10 kohm the wake-up never settled (wake
        3 ms, the whole watch).
      - medium
-     - xsplit_ref returns to its own node, held at VREF by a small follower inside ota_fb that sinks
-       the current to VSS, so the pin carries under 1.2 nA in every mode. With VREF through 10 kohm,
-       wake took 0.617 ms and recovery 0.592 ms at tt, both met up to 200 kohm, and at 300 kohm wake
-       took 1.289 ms (design note "VREF pin current that stepped with the mode").
-     - vref_pin_wake_na and vref_pin_recovery_na; the runs through 10 to 300 kohm, recorded in the
-       design note
+     - xsplit_ref still returns into inn, and a copy of the source side's NMOS mirror draws the same
+       current back out of inn, so the pin carries only their mismatch, at most 1.1 nA in any mode at tt.
+       Two attempts with a follower that held the splitter's return node failed: the first stepped VOUT by
+       3.4 mV at the handover, and the second added its offset to the splitter's ratio, which put RECORD
+       points beyond the settling check's 50 mV (design note "VREF pin current that stepped with the
+       mode").
+     - vref_pin_wake_na and vref_pin_recovery_na; the wake and recovery runs with kilohms at VREF,
+       recorded in the design note
    * - 17
      - rst_n takes the sequencer to OFF at once, so a reset in STIM_NEG leaves about 1.8 nC on the
        electrode with no DISCHARGE. A clock that stops during a phase leaves ELEC driven at VSTP or VSTN

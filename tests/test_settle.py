@@ -116,6 +116,24 @@ class Analyses(unittest.TestCase):
         self.assertEqual(replaced, "R1 a b 1\n.control\nop\n.endc\n")
 
 
+class RecordFallback(unittest.TestCase):
+    def test_settling_run_keeps_the_control_set(self):
+        deck = ".include /a/benches/sequencer.sp\nR1 a b 1\n.save v(a)\n.control\ntran 1u 1m\n.endc\n"
+        taken = []
+
+        def no_point(*arguments, **keywords):
+            raise settle.BenchError("no convergence")
+
+        with tempfile.TemporaryDirectory() as folder:
+            written(folder, "nodes.txt", ".ic v(a) = 1\n")
+            with mock.patch.object(settle, "run", no_point), \
+                    mock.patch.object(settle, "settle_first", lambda bench, folder, text: taken.append(text)):
+                settle.record_point("recovery", folder, deck)
+        self.assertEqual(settle.included(taken[0]), ["record_mode.sp"])
+        self.assertNotIn(".save", taken[0])
+        self.assertNotIn("tran 1u", taken[0])
+
+
 class ColdStart(unittest.TestCase):
     DECK = "R1 a b 1\n.control\ntran 10n 8.25m 0 2u uic\n.endc\n"
 

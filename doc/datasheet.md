@@ -74,7 +74,7 @@ bring the controls from the 1.2 V logic supply VDDD to VDD.
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply, shared with the digital controller |
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | input side of the level shifters |
 | IREF | input | 1 uA into the pin | bias reference, taken only while en_bias is high |
-| VREF | input | 1.5 V | bath (reference electrode) potential, at most 1.1 nA settled in any mode (design note "VREF pin current that stepped with the mode") |
+| VREF | input | 1.5 V | bath (reference electrode) potential, at most 1.1 nA in any mode at tt (design note "VREF pin current that stepped with the mode") |
 | VSTP, VSTN | input | VREF + 0.5 V, VREF - 0.5 V | stimulation levels |
 | ELEC | inout | around VREF | electrode, shared by CI, the stimulation buffer and the discharge amplifier |
 | VOUT | output | around VREF | recorded signal, inverting, 34 dB, into 2 pF |
@@ -90,12 +90,14 @@ impedance at VREF is 200 kohm, as found at tt (the other corners were not run wi
 
 | Mode | VREF pin current (nA) |
 |---|---|
-| OFF | +0.17 |
-| BIAS | -0.61 (cold wake-up), +0.04 |
-| INIT, RESTORE | 0.00 |
-| SETTLE | +0.05 |
-| RECORD | +0.01 |
-| STIM_POS, STIM_NEG, DISCHARGE | +0.02 or less |
+| OFF | +0.19 to +0.31 |
+| BIAS | -0.62 (cold wake-up), +0.09 |
+| INIT | -0.85 to +0.59 |
+| RESTORE | +0.11 |
+| SETTLE | -1.1 |
+| RECORD | -0.05 to -0.01 |
+| STIM_POS, STIM_NEG | +0.12, +0.10 |
+| DISCHARGE | +0.25 |
 
 The sequencer (module `seq`) has these ports.
 

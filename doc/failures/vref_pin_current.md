@@ -16,18 +16,37 @@ fraction of a nanoampere in RECORD, and nothing while hold ties split to VSS.
 
 ## Fix
 
-xsplit_ref now returns to its own node, ref_return, and a small follower in ota_fb holds ref_return at inn
-and sinks the current to VSS. It is a PMOS pair of 2u/8u devices on a 35 nA tail, an NMOS mirror load and
-an NMOS sink, with a 2u/5u NMOS gate as the Miller capacitor. A keep-alive of about 88 nA always flows
-into ref_return, so the sink never turns off as the splitter current steps between 22 nA and
-picoamperes. The splitter's diodes still see the same gate and drain voltages, because the follower holds
-ref_return within 0.11 mV of inn in every mode but OFF (run `probe_tt_v2` of the design note "INIT switch
-clamped VOUT beside vx"), and the only load that the follower puts on VREF is one PMOS gate.
-In OFF a small NMOS pulls the sink's gate to VSS. The recording power went from 31.11 to 31.44 uW (supply
-testbench at tt, runs `supply_tt` and `supply_tt_v2`).
+xsplit_ref still returns into inn, where its ratio to xsplit_out is exact, and a copy of the source
+side's NMOS mirror (xcancel_1a to xcancel_cascode, on diode_n, with the same cascode drain voltage as
+xmirror_2) draws the same current back out of inn. The pin then carries only the mismatch of the two
+mirrors and the copy's 2 um fingers against the mirror's 0.5 um ones. With the wake and recovery
+testbenches at tt (`signoff sim ... wake recovery --corner tt --samples 8`, main checkout,
+build/run/cancel_wr) the pin's mean current per mode was at most 1.1 nA, and vref_pin_na was 1.06 and
+1.08 nA (up to 4.0 nA over the 8 samples), against the 10 nA row.
 
-## The follower's first cut
+| Mode | Wake, nA | Recovery, nA |
+|---|---|---|
+| OFF | +0.19 | +0.31 |
+| BIAS | -0.62 | +0.09 |
+| INIT | +0.59 | -0.85 |
+| RESTORE | +0.11 | +0.11 |
+| SETTLE | -1.06 | -1.08 |
+| RECORD | -0.01 | -0.05 |
+| STIM_POS, STIM_NEG | | +0.12, +0.10 |
+| DISCHARGE | | +0.25 |
 
+## Attempts with a follower
+
+The first two attempts returned xsplit_ref to its own node, ref_return, which a small follower held at
+inn while it sank the current to VSS. Both brought the pin's current under 1.2 nA. The first follower
+(2 nA tail, 18 nA keep-alive) settled too slowly when fast fell, as described below. The second (35 nA
+tail, 88 nA keep-alive) met every row on the nominal sample, but CI's mismatch samples showed that its
+offset adds to the splitter's ratio, since a millivolt between ref_return and vx changes the ratio of the
+two diodes by about 3%. In CI's run at commit 98bb719 the RECORD point of four of the 90 gain samples lay
+more than 50 mV from VREF (the settling check's window), one psrr sample at slow likewise, and the wake
+and recovery of sample 1 at tt never settled (3 ms, the whole watch). The records of both followers follow.
+
+### Follower, first cut
 The first follower had a 2 nA tail, an 18 nA keep-alive and a 2u/10u Miller device. The pin current was
 as low as now, but VOUT stepped by +3.4 mV when fast fell at the end of SETTLE (run `wake_tt_final`),
 against about +0.5 mV in the datasheet's plot of the previous core. That took most of the 5 mV band at tt
@@ -50,7 +69,7 @@ splitter on inn:
 In the wake testbench at tt the step at the end of SETTLE is now +0.6 mV, rising to +1.0 mV over the next
 300 us as the slow loop takes over (run `wake_tt_v2`).
 
-## Results
+### Follower, second cut
 
 Every run below is `signoff sim signoff/channel.toml BENCH --corner C --samples 0` on the extracted core,
 with the other blocks as schematics. The figure vref_pin_na is the largest magnitude of the mean pin
@@ -92,7 +111,7 @@ when it falls, in the previous core as well.
 
 The rows vref_pin_wake_na and vref_pin_recovery_na hold this figure to 10 nA at every corner.
 
-## Source impedance behind VREF
+### Source impedance behind VREF, second follower
 
 The board's rvref parameter sets the resistance in series with the pin, so `--at rvref=10000` runs a
 testbench with VREF through 10 kohm. All of these runs are at tt.
