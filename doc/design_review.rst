@@ -251,7 +251,8 @@ model and the sequencer. The cases below were run at tt outside CI with one chan
        Two attempts with a follower that held the splitter's return node failed: the first stepped VOUT by
        3.4 mV at the handover, and the second added its offset to the splitter's ratio, which put RECORD
        points beyond the settling check's 50 mV (design note "VREF pin current that stepped with the
-       mode").
+       mode"). With VREF through 10 kohm, wake took 0.621 ms and recovery 0.595 ms at tt. Through
+       200 kohm recovery did not settle.
      - vref_pin_wake_na and vref_pin_recovery_na; the wake and recovery runs with kilohms at VREF,
        recorded in the design note
    * - 17

@@ -27,39 +27,44 @@ block is one SPICE subcircuit under circuits/, and circuits/channel.sp connects 
 
 ## Results
 
-Every analog figure below comes from CI's run of `signoff run signoff/channel.toml` on a clean clone of
-the circuits and testbenches as committed here, which simulates the preamplifier core extracted from its
-layout (capacitance only) and the other blocks as schematics. CI runs psrr and stim_limit on their
-mismatch samples alone, and their nominal figures come from `signoff sim` runs of the same circuits. The
-model's figures come from its own testbenches (behavioural model with parameters from block runs at that
-corner), run with `signoff sim` at each corner and not yet in CI. The datasheet gives every figure with
-its run.
+Every figure below comes from CI's run (`.ci/run`) on a clean clone of commit 099eed6, which ran
+`signoff run signoff/channel.toml` and simulated the preamplifier core extracted from its layout
+(capacitance only) with the other blocks as schematics. The discharge loop's margin is taken with the
+loop broken at ELEC on the extracted core. preamp_pm and init_pm close inside the core, so they come from
+a replica of the recording path built from the core's schematics with the extraction's wire loads. CI
+runs psrr and stim_limit on their mismatch samples, and their nominal figures at each corner come from
+`signoff sim` runs of the same commit. The model's figures come from its own testbenches (behavioural
+model with parameters from block runs at that corner). The datasheet gives every figure with its run.
 
 | Row | Limit | tt | slow | fast | Samples |
 |---|---|---|---|---|---|
-| noise (extracted core) | at most 10 uVrms (stretch 6) | 4.23 | 3.96 | 4.69 | |
-| gain (extracted core) | 33 to 35 dB | 34.08 | 34.08 | 34.09 | 34.04 to 34.11, 30 at each corner |
-| flatness, 100 Hz to 5 kHz | at most 3 dB | 0.39 | 0.43 | 0.36 | |
-| hp_corner | at most 100 Hz | 33.9 | 34.5 | 33.8 | 26.9 to 40.8 |
-| psrr at 1 kHz | at least 50 dB | 77.5 | 76.1 | 77.1 | 76.1 to 78.2, 10 at each corner |
-| wake | at most 1 ms | 0.620 | 0.624 | 0.618 | 0.616 to 0.628, 8 at tt |
-| recovery | at most 2 ms | 0.595 | 0.599 | 0.592 | 0.590 to 0.602, 8 at tt |
-| power, recording | at most 100 uW at tt | 31.0 | 28.1 | 34.0 | |
-| pd_current, worst of 0 C and 70 C | at most 1 uA | 0.38 nA | 0.12 nA | 1.59 nA | |
-| stim_limit | at most 100 uA | 84.0 | 82.0 | 85.6 | 79.3 to 89.1, 10 at each corner |
-| preamp_pm, discharge_pm, stim_pm | at least 45 deg | 89.4, 63.4, 106.8 | 89.7, 62.1, 99.6 | 89.2, 65.8, 110.9 | |
-| startup | at most 100 us | 13.1 | 14.7 | 13.5 | |
-| function_tt, function: tone error | at most 1 dB | 0.105 | 0.096 | 0.123 | |
-| model_wake (model) | at most 15 % | 0.137 | 0.032 | 0.124 | |
-| model_record_noise (model) | at most 10 uVrms | 4.47 | 4.21 | 4.93 | |
-| model_noise_err, model_settle_err (model) | at most 15 % | 0.47, 1.93 | 0.50, 1.51 | 0.44, 1.40 | |
-| model_record_blocks (model_record) | at most 10 uVrms | 4.47 | 4.21 | 4.93 | |
-| core_gain (`signoff sim signoff/preamp.toml core`) | 33 to 35 dB | | | | 34.04 to 34.10, 10 at tt in CI, and at slow and fast in earlier runs |
+| noise (extracted core) | at most 10 uVrms (stretch 6) | 4.27 | 4.01 | 4.71 | |
+| gain (extracted core) | 33 to 35 dB | 34.08 | 34.08 | 34.08 | 34.04 to 34.13, 30 at each corner |
+| flatness, 100 Hz to 5 kHz | at most 3 dB | 0.44 | 0.50 | 0.37 | |
+| hp_corner | at most 100 Hz | 35.4 | 36.8 | 34.3 | 27.4 to 45.3 |
+| psrr at 1 kHz | at least 50 dB | 77.6 | 76.2 | 77.2 | 75.8 to 78.6, 10 at each corner |
+| wake | at most 1 ms | 0.617 | 0.619 | 0.616 | 0.607 to 0.629, and 1.70 on sample 4 (pending), 8 at tt |
+| recovery | at most 2 ms | 0.592 | 0.595 | 0.590 | 0.581 to 0.603, and 1.72 on sample 4, 8 at tt |
+| power, recording | at most 100 uW at tt | 31.1 | | | |
+| pd_current, worst of 0 C and 70 C | at most 1 uA | 0.39 nA | 0.12 nA | 1.64 nA | |
+| stim_limit | at most 100 uA | 82.2 | 80.9 | 83.4 | 79.2 to 85.4, 10 at each corner |
+| preamp_pm, discharge_pm, stim_pm | at least 45 deg | 89.4, 63.3, 106.8 | 89.7, 62.0, 99.6 | 89.2, 65.6, 110.9 | |
+| startup | at most 100 us | 13.3 | 14.9 | 13.7 | |
+| function_tt, function: tone error | at most 1 dB | 0.104 | 0.096 | 0.118 | |
+| model_wake (model) | at most 15 % | 0.158 | 0.288 | 0.088 | |
+| model_record_noise (model) | at most 10 uVrms | 4.46 | 4.20 | 4.93 | |
+| model_noise_err, model_settle_err (model) | at most 15 % | 0.47, 3.32 | 0.50, 2.77 | 0.44, 1.65 | |
+| model_record_blocks (model_record) | at most 10 uVrms | | 4.20 | | |
+| clock_stop | at most 1000 us | 507 | 462 | 553 | |
+| vref_pin_wake_na, vref_pin_recovery_na | at most 10 nA | 1.06, 1.08 | 1.01, 0.94 | 1.20, 1.24 | |
+| core_gain (`signoff run signoff/preamp.toml`) | 33 to 35 dB | | | | 34.04 to 34.09, 10 at tt |
 | logic_bench, logic_reset, logic_verilator | 0 | 0, 0, 0 | | | |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 7998 ns, 0.175 ns | | | |
 
-Every locked row is met and every planted fault is caught (the datasheet lists the faults). The one item
-in signoff/pending is CI's wall time, which is over the 30 minutes that CI aims at. The design notes in
+Every planted fault is caught (the datasheet lists the faults), and every locked row is met but
+wake_mismatch, whose sample 4 at tt takes 1.70 ms (design note "Wake-up of a sample whose ota_fb is far
+off balance"). signoff/pending lists that row, CI's wall time, which is over the 30 minutes that CI aims
+at, and the electrode range and the held electrode shift per pulse, which are not built yet. The design notes in
 doc/failures/ describe each problem met, with its cause and fix, doc/design_review.rst holds the review
 findings with the test or run that covers each, and doc/wake_long.md and doc/crossings.md record the runs
 made outside CI.
@@ -92,9 +97,9 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make check` | the tests: the sequencer testbench in Icarus with a Verilator lint, the unit tests of the measurements and the model, and `signoff run` on every configuration in signoff/ |
 
 .ci/run calls `make check` on a clean clone, then prints signoff/pending and its wall time. Its last run
-on a clean clone with 8 cores took 2654 s, over the 30 minutes that CI aims at, mostly in the mismatch
-samples of gain, psrr and stim_limit, the wake and recovery transients of the extracted core and the
-stim_mirror_ratio fault's 30 runs (design note "CI's wall time"). Longer runs
+on a clean clone of 099eed6 with 8 cores took 2169 s, over the 30 minutes that CI aims at, mostly in the
+mismatch samples of gain, psrr and stim_limit and the wake and recovery transients of the extracted core
+(design note "CI's wall time"). Longer runs
 are make targets whose results are recorded in doc/: `make plots` (the datasheet's curves),
 `make wake-long` (wake-up after 20 ms in OFF with vx at the VDD rail) and `make crossings` (each block's
 shortest testbenches at the crossings of the ranges).

@@ -84,9 +84,9 @@ VREF carries almost no current in any mode, so the platform may feed it through 
 reference electrode. The table gives the pin's mean current in each mode, positive into the pin, from the
 recovery and wake testbenches at tt (extracted core, design note "VREF pin current that stepped with the
 mode"). Each en_amp or dis edge also moves up to 0.56 pC through the pin, which returns at the opposite
-edge. With VREF fed through 10 kohm, wake-up took 0.617 ms and recovery 0.592 ms at tt, and both limits
-were met up to 200 kohm (0.750 and 0.725 ms). At 300 kohm the wake-up took 1.289 ms, so the largest source
-impedance at VREF is 200 kohm, as found at tt (the other corners were not run with it).
+edge. With VREF fed through 10 kohm, wake-up took 0.621 ms and recovery 0.595 ms at tt. Through 200 kohm
+recovery did not settle within the 3 ms watch, so the platform's source at VREF must stay at 10 kohm or
+less. The impedances between were not run, nor the other corners.
 
 | Mode | VREF pin current (nA) |
 |---|---|
@@ -205,47 +205,47 @@ preamplifier core extracted from its layout (capacitance only) and the other blo
 
 In the table, the tt column is the typical figure. A figure in parentheses is the range over the mismatch
 samples of that corner, and Min and Max are the extremes of every figure in the row. Every figure comes
-from CI's run of the circuits and testbenches as committed with this datasheet (`.ci/run` on a clean
-clone), except the nominal figures of psrr and stim_limit and the ranges of core_gain at slow and
-fast. CI runs psrr and stim_limit on their mismatch samples alone and core_gain at tt alone, and those
-figures come from `signoff sim` runs of the same circuits and the same drawn core. The model rows come
-from `signoff sim` runs of the model and model_record testbenches at each corner, made since the model
-takes its noise and supply path from block runs (design note "Behavioural model that echoed the
-transistors"), and CI has not been run on them yet.
+from CI's run on a clean clone of commit 099eed6 (`.ci/run`), except the nominal psrr figures and the
+nominal gain at each corner, which CI runs on their mismatch samples alone. Those come from `signoff sim`
+runs of the same commit's circuits and drawn core.
 
 | Row | Parameter | Limit | tt | slow | fast | Min | Max | Run |
 |---|---|---|---|---|---|---|---|---|
-| noise | input noise, 100 Hz to 5 kHz (uVrms) | at most 10 | 4.23 | 3.96 | 4.69 | 3.96 | 4.69 | noise |
-| noise_stretch | the same, stretch row (uVrms) | at most 6 | 4.23 | 3.96 | 4.69 | 3.96 | 4.69 | noise |
-| gain | midband gain at 1 kHz (dB) | 33 to 35 | 34.084 (34.043 to 34.114) | 34.080 (34.040 to 34.110) | 34.085 (34.045 to 34.114) | 34.040 | 34.114 | ac, 30 samples at each corner |
-| flatness | largest drop below midband, 100 Hz to 5 kHz (dB) | at most 3 | 0.393 | 0.429 | 0.356 | 0.356 | 0.429 | ac |
-| hp_corner | high-pass corner (Hz) | at most 100 | 33.9 | 34.5 | 33.8 | 26.9 | 40.8 | ac, 30 samples at each corner (26.9 to 40.8 over all of them) |
-| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | 77.49 (77.28 to 78.19) | 76.11 (76.14 to 76.55) | 77.07 (76.92 to 77.63) | 76.11 | 78.19 | psrr, 10 samples at each corner |
-| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.620 | 0.624 | 0.618 | 0.618 | 0.624 | wake |
-| wake_mismatch | wake-up under mismatch (ms) | at most 1 | (0.616 to 0.628) | | | 0.616 | 0.628 | wake, 8 samples at tt |
-| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.595 | 0.599 | 0.592 | 0.592 | 0.599 | recovery |
-| recovery_mismatch | recovery under mismatch (ms) | at most 2 | (0.590 to 0.602) | | | 0.590 | 0.602 | recovery, 8 samples at tt |
-| power | recording power, IREF counted at VDD (uW) | at most 100 at tt | 31.0 | 28.1 | 34.0 | 28.1 | 34.0 | supply |
-| pd_current | power-down current at VDD, VDDD and IREF, worst of 0 C and 70 C (nA) | at most 1000 | 0.38 | 0.12 | 1.59 | 0.004 | 1.59 | supply, at 0 C and 70 C on each corner |
-| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | 84.0 (80.9 to 87.6) | 82.0 (79.3 to 85.7) | 85.6 (81.3 to 89.1) | 79.3 | 89.1 | stim, 10 samples at each corner |
-| preamp_pm | phase margin of the preamplifier loop (deg) | at least 45 | 89.4 | 89.7 | 89.2 | 89.2 | 89.7 | stab |
-| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | 63.4 | 62.1 | 65.8 | 62.1 | 65.8 | stab |
+| noise | input noise, 100 Hz to 5 kHz (uVrms) | at most 10 | 4.27 | 4.01 | 4.71 | 4.01 | 4.71 | noise |
+| noise_stretch | the same, stretch row (uVrms) | at most 6 | 4.27 | 4.01 | 4.71 | 4.01 | 4.71 | noise |
+| gain | midband gain at 1 kHz (dB) | 33 to 35 | 34.082 (34.043 to 34.121) | 34.080 (34.040 to 34.126) | 34.079 (34.043 to 34.114) | 34.040 | 34.126 | ac, 30 samples at each corner |
+| flatness | largest drop below midband, 100 Hz to 5 kHz (dB) | at most 3 | 0.436 | 0.496 | 0.370 | 0.370 | 0.496 | ac |
+| hp_corner | high-pass corner (Hz) | at most 100 | 35.4 | 36.8 | 34.3 | 27.4 | 45.3 | ac, 30 samples at each corner (27.4 to 45.3 over all of them) |
+| psrr | input-referred supply rejection at 1 kHz (dB) | at least 50 | 77.60 (76.71 to 78.62) | 76.17 (75.78 to 76.67) | 77.24 (76.61 to 78.10) | 75.78 | 78.62 | psrr, 10 samples at each corner |
+| wake | wake-up, from cold and after 2 ms in OFF (ms) | at most 1 | 0.617 | 0.619 | 0.616 | 0.616 | 0.619 | wake |
+| wake_mismatch | wake-up under mismatch (ms) | at most 1 | (0.607 to 0.629, and 1.703 on sample 4) | | | 0.607 | 1.703 | wake, 8 samples at tt; missed, in the pending list |
+| recovery | recovery after the biphasic pulse (ms) | at most 2 | 0.592 | 0.595 | 0.590 | 0.590 | 0.595 | recovery |
+| recovery_mismatch | recovery under mismatch (ms) | at most 2 | (0.581 to 1.725) | | | 0.581 | 1.725 | recovery, 8 samples at tt |
+| power | recording power, IREF counted at VDD (uW) | at most 100 at tt | 31.1 | | | 31.1 | 31.1 | supply |
+| pd_current | power-down current at VDD, VDDD and IREF, worst of 0 C and 70 C (nA) | at most 1000 | 0.39 | 0.12 | 1.64 | 0.004 | 1.64 | supply, at 0 C and 70 C on each corner |
+| stim_limit | peak stimulation current at ELEC (uA) | at most 100 | 82.2 (80.7 to 84.2) | 80.9 (79.2 to 83.0) | 83.4 (81.8 to 85.4) | 79.2 | 85.4 | stim, 10 samples at each corner |
+| stim_limit_nominal | the same, nominal sample (uA) | at most 100 | 82.2 | 80.9 | 83.4 | 80.9 | 83.4 | stim |
+| preamp_pm | phase margin of the preamplifier loop (deg) | at least 45 | 89.4 | 89.7 | 89.2 | 89.2 | 89.7 | stab, on the schematic with the extraction's loads |
+| discharge_pm | phase margin of the discharge loop (deg) | at least 45 | 63.3 | 62.0 | 65.6 | 62.0 | 65.6 | stab, broken at ELEC on the extracted core |
 | stim_pm | phase margin of the stimulation buffer (deg) | at least 45 | 106.8 | 99.6 | 110.9 | 99.6 | 110.9 | stab |
-| startup | bias start-up to within 5% (us) | at most 100 | 13.05 | 14.65 | 13.45 | 13.05 | 14.65 | startup |
-| function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.105 | | | 0.105 | 0.105 | seq |
-| function | the same at every corner (dB) | at most 1 | 0.105 | 0.096 | 0.123 | 0.096 | 0.123 | seq |
-| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.137 | 0.032 | 0.124 | 0.032 | 0.137 | model |
-| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.47 | 4.21 | 4.93 | 4.21 | 4.93 | model |
+| startup | bias start-up to within 5% (us) | at most 100 | 13.25 | 14.85 | 13.65 | 13.25 | 14.85 | startup |
+| function_tt | tone gain error after wake-up and after a pulse, at tt (dB) | at most 1 | 0.104 | | | 0.104 | 0.104 | seq |
+| function | the same at every corner (dB) | at most 1 | 0.104 | 0.096 | 0.118 | 0.096 | 0.118 | seq |
+| clock_stop | time that the buffer drives ELEC after the clock stops in STIM_POS (us) | at most 1000 | 507 | 462 | 553 | 462 | 553 | clock_stop |
+| vref_pin_wake_na | largest mean VREF pin current over one mode, wake-up (nA) | at most 10 | 1.06 | 1.01 | 1.20 | 1.01 | 1.20 | wake |
+| vref_pin_recovery_na | the same over a pulse and recovery (nA) | at most 10 | 1.08 | 0.94 | 1.24 | 0.94 | 1.24 | recovery |
+| model_wake | model's wake-up against the transistors' (%) | at most 15 | 0.158 | 0.288 | 0.088 | 0.088 | 0.288 | model |
+| model_record_noise | input noise of a one-second model record with supply ripple (uVrms) | at most 10 | 4.46 | 4.20 | 4.93 | 4.20 | 4.93 | model |
 | model_noise_err | model's band noise from block runs against the channel's .noise (%) | at most 15 | 0.47 | 0.50 | 0.44 | 0.44 | 0.50 | model |
-| model_settle_err | model's settling from hold's fall in SETTLE against the transistors' (%) | at most 15 | 1.93 | 1.51 | 1.40 | 1.40 | 1.93 | model |
-| model_record_blocks | the record of model_record_noise, block runs only (uVrms) | at most 10 | 4.47 | 4.21 | 4.93 | 4.21 | 4.93 | model_record |
+| model_settle_err | model's settling from hold's fall in SETTLE against the transistors' (%) | at most 15 | 3.32 | 2.77 | 1.65 | 1.65 | 3.32 | model |
+| model_record_blocks | the record of model_record_noise, block runs only (uVrms) | at most 10 | | 4.20 | | 4.20 | 4.20 | model_record, at slow alone |
 | logic_bench | failures of the sequencer testbench in Icarus | 0 | 0 | | | | | rtl |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | | | rtl |
 | logic_verilator | failures of the sequencer testbench in Verilator | 0 | 0 | | | | | rtl |
 | flow_violations | routing, DRC and antenna violations | 0 | 0 | | | | | flow |
 | flow_setup | worst setup slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | 7998 | | | | | flow |
 | flow_hold | worst hold slack, flow's slow and fast corners, 5% derate (ns) | at least 0 | 0.175 | | | | | flow |
-| core_gain | midband gain of the extracted core alone (dB) | 33 to 35 | (34.043 to 34.101) | (34.038 to 34.097) | (34.047 to 34.102) | 34.038 | 34.102 | core, 10 samples at each corner (the row holds tt) |
+| core_gain | midband gain of the extracted core alone (dB) | 33 to 35 | (34.044 to 34.090) | | | 34.044 | 34.090 | core, 10 samples at tt |
 
 The logic and flow rows have no analog corner. The rtl and flow runs report under tt, and the flow times the
 sequencer at its own slow and fast library corners. The figures of the function rows come from the
@@ -257,14 +257,14 @@ These figures are printed by the same runs but carry no row of their own.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| low-pass corner (kHz) | 70.6 | 76.2 | 62.3 | ac |
-| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 4.20 (4.06 to 4.31) | 4.51 | 3.90 | wake, 8 samples at tt |
-| ELEC shift over a pulse and its recovery (mV) | 0.47 (0.10 to 0.89) | 0.41 | 0.69 | recovery, 8 samples at tt |
-| ELEC current in RECORD and in OFF, worst of 0 C and 70 C (pA) | 1.7, 4.1 | 1.5, 3.9 | 7.7, 5.8 | supply |
-| VOUT - VREF at the discharge loop's point in the stab testbench (mV) | -0.14 | 0.18 | -0.39 | stab |
-| phase margin of ota_fc as a follower in INIT (deg) | 72.1 | 72.6 | 70.9 | stab |
+| low-pass corner (kHz) | 70.5 | 76.1 | 62.2 | ac |
+| ELEC shift from the start of BIAS to the end of SETTLE (mV), wake from vx at ground | 4.24 (3.82 to 4.31) | 4.51 | 4.00 | wake, 8 samples at tt |
+| ELEC shift over a pulse and its recovery (mV) | 0.43 (-0.71 to +0.76) | 0.37 | 0.53 | recovery, 8 samples at tt |
+| ELEC current in RECORD and in OFF, worst of 0 C and 70 C (pA) | 1.8, 4.0 | 1.8, 3.9 | 7.5, 5.6 | supply |
+| VOUT - VREF at the discharge loop's point in the stab testbench (mV) | -0.16 | 0.21 | -0.45 | stab |
+| phase margin of ota_fc as a follower in INIT (deg), schematic with the extraction's loads | 79.1 | 78.8 | 77.3 | stab |
 
-The drawn core (ota_fc, ota_fb and the capacitor array) covers 36580 um2, as reported by the preamplifier's
+The drawn core (ota_fc, ota_fb and the capacitor array) covers 36366 um2, as reported by the preamplifier's
 configuration for the layout that `make layout` draws.
 
 ### Long cases from the model and the transistors
@@ -276,10 +276,10 @@ model through both stimuli at every corner in CI, with parameters from its own b
 
 | Case | Source | tt | slow | fast |
 |---|---|---|---|---|
-| wake-up from vx at ground, 2 ms in OFF (ms) | transistors, wake | 0.620 | 0.624 | 0.618 |
-| | model, model_wake_ms | 0.621 | 0.625 | 0.618 |
-| wake-up from vx at VDD, 20 ms in OFF (ms) | transistors, make wake-long | 0.620 | 0.624 | 0.617 |
-| | model, model_long_wake_ms | 0.621 | 0.625 | 0.618 |
+| wake-up from vx at ground, 2 ms in OFF (ms) | transistors, wake | 0.617 | 0.619 | 0.616 |
+| | model, model_wake_ms | 0.618 | 0.621 | 0.617 |
+| wake-up from vx at VDD, 20 ms in OFF (ms) | transistors, make wake-long, run before the repairs of the review of the built channel and not repeated | 0.620 | 0.624 | 0.617 |
+| | model, model_long_wake_ms | 0.618 | 0.621 | 0.617 |
 
 Every case meets the 1 ms wake-up. The model holds vx through OFF and sets it in INIT as the circuit does,
 so it gives the same wake-up from either rail, and the transistors agree with it to within a few
@@ -296,15 +296,15 @@ figure of the channel's RECORD point enters the model, and the model testbench c
 
 | Figure | Source | tt | slow | fast |
 |---|---|---|---|---|
-| input noise, 100 Hz to 5 kHz (uVrms) | model, model_noise_uvrms | 4.287 | 4.028 | 4.731 |
-| | channel .noise, noise_uvrms | 4.266 | 4.008 | 4.710 |
-| supply rejection at 1 kHz (dB) | model, model_psrr_db | 77.59 | 76.09 | 77.19 |
-| | channel, psrr_db | 77.43 | 76.01 | 77.04 |
-| settling from hold's fall in SETTLE (us) | model, model_settle_us | 72.5 | 75.5 | 71.8 |
-| | transistors, transistor_settle_us | 71.1 | 74.5 | 70.8 |
+| input noise, 100 Hz to 5 kHz (uVrms) | model, model_noise_uvrms | 4.287 | 4.028 | 4.732 |
+| | channel .noise, noise_uvrms | 4.266 | 4.008 | 4.711 |
+| supply rejection at 1 kHz (dB) | model, model_psrr_db | 77.77 | 76.25 | 77.39 |
+| | channel, psrr_db | 77.60 | 76.17 | 77.24 |
+| settling from hold's fall in SETTLE (us) | model, model_settle_us | 73.0 | 76.0 | 72.0 |
+| | transistors, transistor_settle_us | 71.0 | 74.0 | 70.9 |
 
-The figures come from `signoff sim signoff/channel.toml model --corner C` runs on the extracted core. At
-tt the model's band noise is 3.09 uVrms from ota_fc, 2.83 uVrms from ota_fb and 0.90 uVrms from the
+The figures come from the model testbench in CI's run of 099eed6, on the extracted core. At tt, in an
+earlier `signoff sim` run of the model testbench, the model's band noise is 3.09 uVrms from ota_fc, 2.83 uVrms from ota_fb and 0.90 uVrms from the
 electrode.
 
 ### Electrode drift over a train of pulses
@@ -318,21 +318,23 @@ through 100 Mohm from an electrode that rests 100 mV from the bath.
 
 | Figure | Source | tt | slow | fast |
 |---|---|---|---|---|
-| ELEC shift over one pulse (mV) | transistors, recovery, elec_held_shift_mv | 0.47 (0.10 to 0.89) | 0.41 | 0.69 |
-| | model, elec_pulse_shift_mv | 0.20 | 0.18 | 0.46 |
-| drift at 10 pulses per second (mV, and pA through the electrode) | model, elec_drift_mv | 6.1 | 5.5 | 13.9 |
+| ELEC shift over one pulse (mV) | transistors, recovery, elec_held_shift_mv | 0.43 (-0.71 to +0.76) | 0.37 | 0.53 |
+| | model, elec_pulse_shift_mv | 0.19 | 0.17 | 0.45 |
+| drift at 10 pulses per second (mV, and pA through the electrode) | model, elec_drift_mv | 5.7 | 5.1 | 13.7 |
 
 The model carries the part of the shift that comes from the two amplifiers' offsets, which is less than
 half of what the transistors show at tt and slow, so the drift from the transistors' shift is larger in
-proportion. With the largest shift over the mismatch samples, 0.89 mV, a train at 10 pulses per second
-holds the electrode 27 mV from its rest and drives 27 pA through it, under the 100 pA that an idle
-electrode may carry. The 100 pA would be reached at about 37 pulses per second.
+proportion. With the largest shift over the mismatch samples, 0.76 mV, a train at 10 pulses per second
+holds the electrode 23 mV from its rest and drives 23 pA through it, under the 100 pA that an idle
+electrode may carry. The 100 pA would be reached at about 44 pulses per second.
 
 ## Curves
 
-The first five plots are made by `make plots` from runs of `signoff sim signoff/channel.toml BENCH --corner
-tt --samples 0`, with the extracted core and the other blocks as schematics. The figure in each title is
-the one that the run printed.
+The first five plots are drawn by doc/plot_curves.py, which `make plots` runs on `signoff sim` runs at tt.
+The plots here were drawn from the tt runs of CI's run of 099eed6 (ac, noise, wake, recovery) and from a
+`signoff sim` run of psrr at tt of the same commit, all with the extracted core and the other blocks as
+schematics. The last plot is doc/plot_seq.py on CI's seq run at tt. The figure in each title is the one
+that the run printed.
 
 ![Gain and phase, ac testbench at tt](plots/ac_tt.png)
 
@@ -404,7 +406,7 @@ the project, and the row that it names must fail.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| stim_mirror_ratio | the stimulation buffer's output mirrors drawn at 16 units instead of 8 | stim_limit |
+| stim_mirror_ratio | the stimulation buffer's output mirrors drawn at 16 units instead of 8 | stim_limit_nominal |
 | iref_switch_nmos_only | the PMOS half of the bias block's IREF pin switch left out | model_record_blocks (at slow, where the model's own supply path loses about 30 dB, 14.6 uVrms in a `signoff sim` run of the patched copy) |
 | no_settle | the sequencer skips SETTLE | logic_bench |
 | no_settle_recovery | the same slip, seen by the channel | recovery |
@@ -413,5 +415,9 @@ the project, and the row that it names must fail.
 
 ## Rows still unmet
 
-Every locked row is met, and every planted fault is caught. The pending list holds one item, CI's wall
-time, which is over the 30 minutes that CI aims at (design note "CI's wall time").
+Every planted fault is caught, and every locked row is met but wake_mismatch. Its sample 4 at tt, whose
+ota_fb is 48.5 mV off balance, takes 1.70 ms to wake up, because the handover charge when fast falls
+grows with that imbalance (design note "Wake-up of a sample whose ota_fb is far off balance"). The
+pending list also holds CI's wall time, 2169 s against the 30 minutes that CI aims at (design note "CI's
+wall time"), and two items not built yet: the electrode range of 5 to 100 kohm and 1.6 to 16 nF, and a
+held electrode shift under 0.2 mV a pulse.

@@ -61,3 +61,7 @@ xsink_10, both in the substrate, and ota_fc's input pair meets vx only with its 
 cap_array and PMOS INIT switch (its well lead through a 0 V source) and the other blocks as in the tt
 runs, its deck rerun with the well current written out. Its folder and those of the other runs are under
 build/run of the worktree and are not committed.
+
+The runs above were made while ota_fb returned its splitter through a follower, which has since been
+replaced by a copy of the source mirror (design note "VREF pin current that stepped with the mode").
+Neither touches the switch or its nodes, and the junction probe was not repeated.

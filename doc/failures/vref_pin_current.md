@@ -35,6 +35,12 @@ build/run/cancel_wr) the pin's mean current per mode was at most 1.1 nA, and vre
 | STIM_POS, STIM_NEG | | +0.12, +0.10 |
 | DISCHARGE | | +0.25 |
 
+With VREF fed through 10 kohm the wake-up took 0.621 ms and recovery 0.595 ms at tt (`--at rvref=10000`,
+build/run/cancel_rvref). Through 200 kohm recovery did not settle within its 3 ms watch, where the second
+follower had still met it. A nanoampere through 200 kohm is 0.2 mV at VREF and about 10 mV at VOUT,
+which is the likely cause, but the run was not looked into further. Impedances between 10 and 200 kohm
+were not run.
+
 ## Attempts with a follower
 
 The first two attempts returned xsplit_ref to its own node, ref_return, which a small follower held at
