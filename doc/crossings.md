@@ -22,6 +22,9 @@ devices in the phase timer that hold its nodes in OFF. Run 2 repeated supply, st
 its first microsecond (in run 1 wake stalled at its first step at ff_wcs, and in run 2 at ss_shift).
 Supply, stim, clock_stop and the wake-up at ss_hot, ff_cold_low and ss_bcs come from run 2, wake at
 ff_wcs and ss_shift from run 3, and the rest from run 1.
+All three runs had the earlier return follower in ota_fb, which commit 099eed6 replaced with a copy of
+the source mirror (design note "VREF pin current that stepped with the mode"). The crossings have not been
+run since, so the table shows that version of ota_fb.
 
 | Figure | Limit | ss_hot | ff_cold_low | ff_wcs | ss_bcs | ss_shift |
 |---|---|---|---|---|---|---|

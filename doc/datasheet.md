@@ -385,9 +385,10 @@ substrate.
 The corners pair slow transistors with a low supply and cold, and fast transistors with a high supply and
 hot. The design note "Crossings of the supply, temperature and process ranges" records each block's
 shortest testbenches at the four combinations that the corners leave out (ss hot, ff cold at low supply,
-ff with wcs passives and ss with bcs passives), run once outside CI on the channel with the extracted core.
-Every block worked and met its rows at every crossing. The widest spread was in the high-pass corner,
-which ranged from 27.6 Hz (ff, wcs) to 41.8 Hz (ss, bcs), since it follows the ratio of ota_fb's
+ff with wcs passives and ss with bcs passives) and at the level shifters' worst case (ss at 3.6 V with
+VDDD at 1.08 V), run outside CI on the channel with the extracted core and the earlier return follower in
+ota_fb. Every block worked and met its rows at every crossing. The widest spread was in the high-pass
+corner, which ranged from 28.8 Hz (ff, wcs) to 43.9 Hz (ss, bcs), since it follows the ratio of ota_fb's
 transconductance to CF.
 
 ## Design review
