@@ -115,10 +115,15 @@ def swap(text, old, new):
     return pattern.sub(".include " + os.path.join(BENCHES, new), text)
 
 
-def without_analyses(text):
-    """The deck's circuit alone. Its .save lines go with its analyses, because another analysis reads
+def analyses_removed(text):
+    """The deck without its analyses. Its .save lines go with them, because another analysis reads
     other nodes."""
-    return SAVE.sub("", CONTROL.sub("", inline(text)))
+    return SAVE.sub("", CONTROL.sub("", text))
+
+
+def without_analyses(text):
+    """The deck's circuit alone, with the project's included files written out."""
+    return analyses_removed(inline(text))
 
 
 def with_control(text, control):
@@ -315,7 +320,7 @@ def record_point(bench, folder, text):
         print(f"{bench}: no RECORD point from the transient's end ({error}); settling through the wake-up",
               file=sys.stderr)
     # the deck keeps its includes here, because settle_first looks for the control set among them
-    return settle_first("record", folder, SAVE.sub("", CONTROL.sub("", deck)) + RECORD_CONTROL)
+    return settle_first("record", folder, analyses_removed(deck) + RECORD_CONTROL)
 
 
 def stalled_at_start(log):
