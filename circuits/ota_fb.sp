@@ -96,8 +96,8 @@ xlag vss diode_p vss vss sg13_hv_nmos w=98u l=10u ng=10             $ 980 um2 of
 * VOUT at every mode change. This copy of the source side's NMOS mirror draws the same current out of
 * inn, so the pin carries only their mismatch. A follower that held the splitter's return node instead
 * added its own offset to the splitter's ratio, and VOUT's RECORD point spread to 50 mV over mismatch.
-* The devices are 2 um wide, as only those fit in the layout's row of small devices, which sets the ratio
-* against the mirror's 0.5 um fingers to a few percent.
+* The devices are 2 um wide, as only those fit in the layout's row of small devices. Against the mirror's
+* 0.5 um fingers that left about 1 nA of the 21.5 nA in SETTLE at tt (CI's wake run of 099eed6).
 xcancel_1a cancel_mid diode_n vss vss sg13_hv_nmos w=2u l=2u ng=1         $ with 1b, the W/L of xmirror_1
 xcancel_1b cancel_mid diode_n vss vss sg13_hv_nmos w=2u l=2u ng=1
 xcancel_2a cancel_top diode_n cancel_mid vss sg13_hv_nmos w=2u l=2u ng=1  $ with 2b, the W/L of xmirror_2

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, the first transistor cut was reviewed against the
 plan, and the review of its landing changed the plan (findings 9 to 14). Each finding below is a failing
 case, the fix that the design carries, and the test or run that shows the fix. A finding whose fix is not
-built yet says so, and its case stands in the pending list (signoff/pending) until it is.
+built yet says so.
 
 First review
 ------------
@@ -214,7 +214,7 @@ Review of the built channel
 
 The channel as signed off was read again as a whole: the netlists, the testbenches, the waveforms, the
 model and the sequencer. The cases below were run at tt outside CI with one change each. Findings 22 and
-23 concern the electrode range, whose repairs are not built yet, and their cases stand in the pending list.
+23 concern the electrode range, whose repairs and rows are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -312,14 +312,14 @@ model and the sequencer. The cases below were run at tt outside CI with one chan
        limit, against DISCHARGE's 500 us.
      - high
      - not built yet
-     - pending: the electrode range rows
+     - none yet: the electrode range rows are still to be written
    * - 23
      - Each pulse moves the held electrode voltage by 0.47 mV at tt (0.10 to 0.89 mV over the samples, of
        one sign), because the loop releases VOUT at the discharge amplifier's offset and the edges put
        charge on vx. An electrode with no leak walks by that much every pulse.
      - medium
      - not built yet
-     - pending: elec_held_shift_mv under 0.2 mV
+     - none yet: elec_held_shift_mv is printed but has no row under 0.2 mV
    * - 24
      - The crossings never ran ss with VDD at 3.6 V and VDDD at 1.08 V, the level shifters' worst case,
        nor the wake, recovery and psrr testbenches. The datasheet's port table held a copy of a results

@@ -63,8 +63,9 @@ model with parameters from block runs at that corner). The datasheet gives every
 
 Every planted fault is caught (the datasheet lists the faults), and every locked row is met but
 wake_mismatch, whose sample 4 at tt takes 1.70 ms (design note "Wake-up of a sample whose ota_fb is far
-off balance"). signoff/pending lists that row, CI's wall time, which is over the 30 minutes that CI aims
-at, and the electrode range and the held electrode shift per pulse, which are not built yet. The design notes in
+off balance"). signoff/pending lists that row and CI's wall time, which is over the 30 minutes that CI aims
+at. The electrode range of 5 to 100 kohm and 1.6 to 16 nF and a held electrode shift under 0.2 mV a
+pulse (design review, findings 22 and 23) are not built yet and have no rows yet. The design notes in
 doc/failures/ describe each problem met, with its cause and fix, doc/design_review.rst holds the review
 findings with the test or run that covers each, and doc/wake_long.md and doc/crossings.md record the runs
 made outside CI.

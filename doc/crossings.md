@@ -54,4 +54,4 @@ run since, so the table shows that version of ota_fb.
 Every block works and meets its rows at every crossing. The discharge loop's margin is taken with the
 loop broken at ELEC on the extracted core, and preamp_pm and init_pm on the schematic with the
 extraction's loads. The held electrode shift per pulse is over the 0.2 mV that the electrode range's
-work aims at, at every crossing as at the corners (pending list, held_shift_per_pulse).
+work aims at, at every crossing as at the corners (design review, finding 23).

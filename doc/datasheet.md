@@ -82,8 +82,8 @@ bring the controls from the 1.2 V logic supply VDDD to VDD.
 
 VREF carries almost no current in any mode, so the platform may feed it through a filter or from its
 reference electrode. The table gives the pin's mean current in each mode, positive into the pin, from the
-recovery and wake testbenches at tt (extracted core, design note "VREF pin current that stepped with the
-mode"). Each en_amp or dis edge also moves up to 0.56 pC through the pin, which returns at the opposite
+recovery and wake testbenches at tt (`signoff sim` of commit 099eed6, extracted core, design note "VREF
+pin current that stepped with the mode"). Each en_amp or dis edge also moves up to 0.56 pC through the pin, which returns at the opposite
 edge. With VREF fed through 10 kohm, wake-up took 0.621 ms and recovery 0.595 ms at tt. Through 200 kohm
 recovery did not settle within the 3 ms watch, so the platform's source at VREF must stay at 10 kohm or
 less. The impedances between were not run, nor the other corners.
@@ -420,5 +420,5 @@ Every planted fault is caught, and every locked row is met but wake_mismatch. It
 ota_fb is 48.5 mV off balance, takes 1.70 ms to wake up, because the handover charge when fast falls
 grows with that imbalance (design note "Wake-up of a sample whose ota_fb is far off balance"). The
 pending list also holds CI's wall time, 2169 s against the 30 minutes that CI aims at (design note "CI's
-wall time"), and two items not built yet: the electrode range of 5 to 100 kohm and 1.6 to 16 nF, and a
-held electrode shift under 0.2 mV a pulse.
+wall time"). Two repairs are not built yet and have no rows yet: the electrode range of 5 to 100 kohm and
+1.6 to 16 nF, and a held electrode shift under 0.2 mV a pulse.

@@ -3,7 +3,7 @@
 ## What was seen
 
 The wake testbench over its 8 mismatch samples at tt (`signoff sim signoff/channel.toml wake recovery --corner tt
---samples 8`, main checkout, build/run/cancel_wr, extracted core) met the wake-up at 0.607 to 0.62 ms on
+--samples 8`, main checkout, build/run/cancel_wr, extracted core) met the wake-up at 0.607 to 0.629 ms on
 seven samples, and took 1.70 ms on sample 4, against the 1 ms of wake_mismatch. Recovery on the same
 sample took 1.72 ms, inside its 2 ms. In CI's run at 98bb719, with the earlier return follower in ota_fb,
 sample 1 never settled within the 3 ms watch.
