@@ -80,8 +80,8 @@ The plot is made by `make sim` with doc/plot_seq.py from the seq testbench at tt
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V analog supply, shared with the digital controller |
-| VDDD | supply | 1.2 V input side of the level shifters |
-| IREF | input | 1 uA bias reference, taken only while en_bias is high |
+| VDDD | supply | 1.2 V input side of the level shifters; must be within its range before VDD rises, and stay until VDD has fallen |
+| IREF | input | 1 uA bias reference, taken only while en_bias is high. While en_bias is low the source must stop, or be limited to about 0.3 V above VDD as in the testbenches. The power-down figures assume that. |
 | VREF | input | bath potential, 1.5 V |
 | VSTP, VSTN | input | stimulation levels, VREF + 0.5 V and VREF - 0.5 V |
 | ELEC | inout | electrode |

@@ -72,8 +72,8 @@ bring the controls from the 1.2 V logic supply VDDD to VDD.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply, shared with the digital controller |
-| VDDD | supply | 1.2 V (1.08 to 1.32 V) | input side of the level shifters |
-| IREF | input | 1 uA into the pin | bias reference, taken only while en_bias is high |
+| VDDD | supply | 1.2 V (1.08 to 1.32 V) | input side of the level shifters; must be within its range before VDD rises, and stay until VDD has fallen |
+| IREF | input | 1 uA into the pin | bias reference, taken only while en_bias is high. While en_bias is low the source must stop, or be limited to about 0.3 V above VDD as in the testbenches. The power-down figures assume that. |
 | VREF | input | 1.5 V | bath (reference electrode) potential, at most 1.1 nA in any mode at tt (design note "VREF pin current that stepped with the mode") |
 | VSTP, VSTN | input | VREF + 0.5 V, VREF - 0.5 V | stimulation levels |
 | ELEC | inout | around VREF | electrode, shared by CI, the stimulation buffer and the discharge amplifier |
@@ -157,7 +157,9 @@ The clock must run until OFF is reached. Note that the output is already inside 
 ### Reset and a stopped clock
 
 rst_n takes the sequencer to OFF at once from any mode, and every control then takes its OFF level within
-the level shifters' delay. Nothing drives ELEC in OFF, so a reset leaves on the electrode whatever charge it
+the level shifters' delay. This holds only while VDDD is up. With VDD up and VDDD below the level shifters'
+threshold the controls are undefined whatever rst_n does, and the stimulation buffer and the discharge
+amplifier can drive ELEC. Nothing drives ELEC in OFF, so a reset leaves on the electrode whatever charge it
 held at that moment. The table gives what that is with the specification's electrode (10 kohm, 3 nF), as
 the change of Ce's voltage from the held voltage. The phase figures follow from ELEC in the recovery
 testbench at tt (schematic blocks with the extracted core) through the electrode model.
