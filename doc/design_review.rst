@@ -342,8 +342,8 @@ model and the sequencer. The cases below were run at tt outside CI with one chan
        within 1 us).
      - CI's printed wall time; ci_wall_time in the pending list while it is over 30 minutes
    * - 26
-     - VDD up with VDDD at 0 V leaves controls undefined, driving ELEC (1.2 nC in 300 us); an unlimited
-       IREF source rises volts above VDD in OFF.
+     - VDD up with VDDD at 0 V leaves controls undefined, and ELEC can be driven; an unlimited IREF
+       source left on in OFF rises volts above VDD.
      - medium
      - Pins tables state the supply order and IREF's limit.
      - none
