@@ -259,7 +259,7 @@ def stack_block(kind, x0, y0, width, length, pattern, nets, bar, rail):
 
     outline = pya.DBox(xs[0] - 2.0, first.strips[0].bottom - 0.5, max(lines.values()) + 0.2, last.strips[0].top + 0.5)
     box("ThickGateOx", xs[0] - 0.5, first.box.bottom, xs[-1] + 0.5, last.box.top)
-    return {"lines": lines, "spans": spans, "rail_x": xs[0], "rail_line": rail_line, "bar_y": bar_y,
+    return {"lines": lines, "spans": spans, "rail_x": xs[0], "right_x": xs[-1], "rail_line": rail_line, "bar_y": bar_y,
             "bottom_line": first.strips[0].bottom - 0.33, "top_line": last.strips[0].top + 0.33, "outline": outline}
 
 
@@ -270,6 +270,14 @@ SINK = {"A": ["vss", "s3a", "s3b", "s3c", "fold_l"], "B": ["vss", "s4a", "s4b", 
 sinks = stack_block("n", 3.0, -34.0, 3.42, 10, "ABBABAAnBABBABA", SINK, "vbn", "vss")
 x = sinks["rail_x"] - 1.6
 tap("p", x - 0.25, sinks["bottom_line"], x + 0.25, sinks["top_line"])
+# The rows are 42 um long, and latch-up allows 20 um from any part of an N+ diffusion to a substrate
+# tie, so ties also run the length of the array below and above it, each joined on Metal1 to the
+# dummy gates' line on vss. They sit 0.76 um outside the thick oxide (TGO.b asks 0.27 um); the
+# array is 25 um tall, so every row is within 20 um of one of them.
+SINK_RIGHT = sinks["right_x"] + 0.33
+for line, tie in ((sinks["bottom_line"], sinks["bottom_line"] - 1.45), (sinks["top_line"], sinks["top_line"] + 0.95)):
+    tap("p", x - 0.3, tie, SINK_RIGHT, tie + 0.5)
+    box("Metal1", x - 0.3, min(line, tie), SINK_RIGHT, max(line, tie + 0.5))
 
 # input pair: 15 units of 2 x 10u/1u a side, in two rows of alternating units that share their
 # sources, with a shorted dummy at each end; the rows mirror each other so the centroids match
