@@ -53,6 +53,18 @@ wrnodev {nodes}
 """
 SEED_OPTIONS = ("option itl1=100\n", "option gmin=1e-10\n")
 
+# The run held in INIT ends near the INIT point but not on it: nodes that only femtoamperes define (the
+# off stimulation buffer and its timer) are still moving after 100 us, and from there plain Newton can miss
+# the point at the slow corner. An operating point from that run's node sets, with the fallbacks allowed,
+# lands on the point itself (ngspice ends every fallback with a Newton solve at the configured gmin), so
+# the testbench's own plain Newton starts at its solution.
+POINT_CONTROL = """.control
+set num_threads=1
+op
+wrnodev {nodes}
+.endc
+"""
+
 # The settling run only brings every node close to the point that the testbench then finds by plain
 # Newton, so its steps may be up to 5 us long, which nearly halves its time. Where that run stops or needs
 # a fallback, a second attempt takes 1 us steps and allows the fallbacks, since its end is again only the
@@ -228,13 +240,21 @@ def settling_controls(folder, mode):
 def seeded(bench, folder, text, controls):
     """The deck with node sets for its first operating point, which is in INIT, from a run held in INIT.
     That run's own operating point may need ngspice's fallbacks, but 100 us in INIT, where every node is
-    defined, brings its nodes close enough for plain Newton."""
+    defined, brings its nodes close to the point, and an operating point from there, fallbacks allowed,
+    gives the point itself. Where that operating point fails, the held run's end is the start instead."""
     seed = without_initial_conditions(swap(text, controls, "init_mode.sp"))
     nodes = bench + "_init_nodes.txt"
     attempt(folder, bench + "_init", f"{bench}: held in INIT",
             [(with_control(seed, SEED_CONTROL.format(options=options, nodes=nodes)), False)
              for options in SEED_OPTIONS])
-    return text + nodesets(folder, nodes)
+    point = bench + "_init_point_nodes.txt"
+    try:
+        run(folder, bench + "_init_point", f"{bench}: INIT point from the held run's end",
+            with_control(seed, POINT_CONTROL.format(nodes=point)) + nodesets(folder, nodes), newton=False)
+    except BenchError as error:
+        print(f"{bench}: no INIT point from the held run's end ({error}); starting from that end", file=sys.stderr)
+        return text + nodesets(folder, nodes)
+    return text + nodesets(folder, point)
 
 
 def attempt(folder, name, title, decks):

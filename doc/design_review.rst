@@ -163,8 +163,9 @@ Review of the first landing
      - high
      - benches/settle.py settles the same netlist and seed from INIT through the wake-up, writes its node
        voltages with wrnodev and reads them back as node sets. Every run whose waveform or point is used
-       must converge by plain Newton (a short run held in INIT seeds the first point), and the RECORD point
-       must lie within 50 mV of VREF. Each testbench prints the VOUT - VREF that it used.
+       must converge by plain Newton (a short run held in INIT, and an operating point from its end, seed the
+       first point), and the RECORD point must lie within 50 mV of VREF. Each testbench prints the
+       VOUT - VREF that it used.
      - a figure for every transistor row at tt, slow and fast in CI; tests/test_settle.py
    * - 10
      - First wake-up at tt: vx started 0.17 V off, RESTORE moved ELEC by 0.22 V, and VOUT drifted by

@@ -202,8 +202,42 @@ class Attempts(unittest.TestCase):
         with self.assertRaisesRegex(settle.BenchError, "x_2"):
             settle.attempt(".", "x", "t", [("first", True), ("second", False)])
 
+    def seed_folder(self, folder):
+        """A folder where each fake run's wrnodev file already exists."""
+        for name in ("b_init_nodes.txt", "b_init_point_nodes.txt"):
+            written(folder, name, ".ic v(vout) = 1.5\n")
+
+    def point_run(self, failing_name):
+        def run(folder, name, title, text, newton=True):
+            self.calls.append((name, text, newton))
+            if name == failing_name:
+                raise settle.BenchError(f"'no convergence' in {name}.log")
+            return "ok", name + ".log"
+        settle.run = run
+
+    def test_bench_starts_from_the_init_point(self):
+        self.point_run(None)
+        with tempfile.TemporaryDirectory() as folder:
+            self.seed_folder(folder)
+            text = settle.seeded("b", folder, ".include /b/x_controls.sp\n", "x_controls.sp")
+        self.assertEqual([name for name, _, _ in self.calls], ["b_init", "b_init_point"])
+        self.assertIn("b_init_nodes_nodeset.sp", self.calls[1][1])
+        self.assertIn("op\n", self.calls[1][1])
+        self.assertFalse(self.calls[1][2], "the point run may use the fallbacks")
+        self.assertIn("b_init_point_nodes_nodeset.sp", text)
+        self.assertNotIn("b_init_nodes_nodeset.sp", text)
+
+    def test_failed_point_leaves_the_held_end(self):
+        self.point_run("b_init_point")
+        with tempfile.TemporaryDirectory() as folder:
+            self.seed_folder(folder)
+            with mock.patch("sys.stderr"):
+                text = settle.seeded("b", folder, ".include /b/x_controls.sp\n", "x_controls.sp")
+        self.assertIn("b_init_nodes_nodeset.sp", text)
+        self.assertNotIn("b_init_point_nodes_nodeset.sp", text)
+
     def test_no_run_loosens_the_configured_tolerances(self):
-        for control in (settle.RECORD_CONTROL, settle.SEED_CONTROL, settle.SETTLE_CONTROL):
+        for control in (settle.RECORD_CONTROL, settle.SEED_CONTROL, settle.SETTLE_CONTROL, settle.POINT_CONTROL):
             self.assertNotIn("tol", control)
         self.assertTrue(settle.SETTLE_ATTEMPTS[0][1], "the first settling attempt must need plain Newton")
 
