@@ -180,9 +180,10 @@ class Attempts(unittest.TestCase):
         settle.run = self.saved
 
     def fake(self, failing):
+        """Runs that fail where their deck's text or their name is in failing."""
         def run(folder, name, title, text, newton=True):
             self.calls.append((name, text, newton))
-            if text in failing:
+            if text in failing or name in failing:
                 raise settle.BenchError(f"'gmin stepping' in {name}.log")
             return "ok", name + ".log"
         settle.run = run
@@ -207,16 +208,8 @@ class Attempts(unittest.TestCase):
         for name in ("b_init_nodes.txt", "b_init_point_nodes.txt"):
             written(folder, name, ".ic v(vout) = 1.5\n")
 
-    def point_run(self, failing_name):
-        def run(folder, name, title, text, newton=True):
-            self.calls.append((name, text, newton))
-            if name == failing_name:
-                raise settle.BenchError(f"'no convergence' in {name}.log")
-            return "ok", name + ".log"
-        settle.run = run
-
     def test_bench_starts_from_the_init_point(self):
-        self.point_run(None)
+        self.fake(set())
         with tempfile.TemporaryDirectory() as folder:
             self.seed_folder(folder)
             text = settle.seeded("b", folder, ".include /b/x_controls.sp\n", "x_controls.sp")
@@ -228,7 +221,7 @@ class Attempts(unittest.TestCase):
         self.assertNotIn("b_init_nodes_nodeset.sp", text)
 
     def test_failed_point_leaves_the_held_end(self):
-        self.point_run("b_init_point")
+        self.fake({"b_init_point"})
         with tempfile.TemporaryDirectory() as folder:
             self.seed_folder(folder)
             with mock.patch("sys.stderr"):
