@@ -20,9 +20,9 @@ Whether Newton reaches the point from there turns on details as small as those c
 
 benches/settle.py now takes an operating point of the same circuit held in INIT, starting from the node
 sets of the held run's end, with ngspice's fallbacks allowed, and writes its nodes with wrnodev. ngspice
-ends every fallback with a Newton solve at the configured gmin, so those nodes are the INIT point itself,
-and the testbench's plain Newton starts on its solution. Where that operating point fails, the held
-run's end is the start, as before. With the change (signoff sim of recovery and supply at slow, extracted
-core), the operating point came by plain Newton from the held run's end, and both testbenches' own
-points by plain Newton: recovery 0.594 ms, supply 28.2 uW, with the power-down current 4.0e-6 uA at
-0 C and 1.24e-4 uA at 70 C.
+ends every fallback with a Newton solve at the configured gmin, so those nodes are the INIT point
+itself, and the testbench's plain Newton starts on its solution. Where that operating point fails, the
+held run's end is the start, as before. With the change (`signoff sim signoff/channel.toml recovery
+supply --corner slow --samples 0` on the tree of commit c29699a, extracted core), the operating point
+came by plain Newton from the held run's end, and both testbenches' own points by plain Newton: recovery
+0.594 ms, supply 28.2 uW, with the power-down current 4.0e-6 uA at 0 C and 1.24e-4 uA at 70 C.

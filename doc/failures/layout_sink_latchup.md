@@ -19,5 +19,6 @@ Two more ties run the length of the array, one below and one above it, each join
 dummy gates' line on vss and kept 0.76 um outside the thick oxide. The array is 25 um tall, so every
 part of every row is within 20 um of a tie. A KLayout script run outside CI, and not kept in the
 project, grew the substrate ties of the layout that `make layout` draws by 20 um in 0.5 um steps, as
-the kit's deck does, and found no part of an N+ diffusion outside NWell left uncovered. signoff's DRC
-and LVS of the core pass, and its area figure stays 36366 um2.
+the kit's deck does, and found no part of an N+ diffusion outside NWell left uncovered. `signoff run
+signoff/preamp.toml` on the tree of commit 6df846f passed DRC and LVS, and its area figure stayed
+36366 um2.
